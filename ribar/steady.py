@@ -1,0 +1,322 @@
+"""Steady-state runs at a delivered power: the operating-point search of the PCE benches.
+
+Each run precharges the store (and every inner node, from the previous run), settles for 200 RF
+cycles and averages over the next 100. The store precharge is moved by secant until the window's
+mean net store current is within 1% of the load current, and the source amplitude is rescaled in
+the same loop until the delivered power is within 0.1 dB of the target. Inner nodes start from the
+end of the previous run, which is a whole number of cycles long and so ends at the source's
+starting phase; the rectifier's cycle-averaged levels must move by less than 1 mV over the window.
+"""
+
+import dataclasses
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, netlist, rawfile
+
+FREQUENCY = 900e6
+PERIOD = 1 / FREQUENCY
+SETTLE_CYCLES = 200
+AVERAGE_CYCLES = 100
+PRESETTLE_CYCLES = 1200
+MAX_STEP = 20e-12
+ROOT = Path(__file__).resolve().parent.parent
+
+RESIDUAL_LIMIT = 0.01
+POWER_TOLERANCE_DB = 0.1
+DRIFT_LIMIT_V = 1e-3
+MAX_RUNS = 30
+
+# L-match fixture values, designed at tt for the cold-start point
+MATCH_LS = "lmatch_ls"
+MATCH_CP = "lmatch_cp"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class Top:
+    """What the deck places between the match and the load. `dut` lines use the nodes rf_p, rf_n, vstore."""
+
+    name: str
+    includes: list
+    dut: list
+    levels: str  # node prefix whose cycle-averaged levels must settle
+    load_node: str = "vstore"
+
+
+@dataclasses.dataclass
+class Run:
+    delivered_w: float
+    net_current_a: float
+    load_current_a: float
+    load_power_w: float
+    store_power_w: float
+    drift_v: float
+    drift_node: str
+    vstore_v: float
+    state: dict
+    plot: dict
+    window: tuple
+
+
+@dataclasses.dataclass
+class OperatingPoint:
+    run: Run
+    amplitude: float
+    precharge: float
+    runs: int
+    converged: bool
+
+    @property
+    def residual(self):
+        return abs(self.run.net_current_a) / abs(self.run.load_current_a)
+
+    @property
+    def pce_pct(self):
+        return measure.pce_pct(self.run.load_power_w + self.run.store_power_w, self.run.delivered_w)
+
+
+def signoff_files():
+    """The header and netlist that signoff hands a command bench; a missing one stops the bench."""
+    found = {}
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        value = os.environ.get(key)
+        if not value or not Path(value).exists():
+            raise BenchError(f"{key} is not set or names nothing; run this bench through signoff")
+        found[key] = Path(value)
+    return found
+
+
+def ribar_top(en_high=False, load_node="vstore"):
+    """The whole IP; the load sits on the store or, with en high, on the rail."""
+    lines = ["xdut rf_p rf_n vstore pg en vload 0 ribar", "ren en " + ("vstore" if en_high else "0") + " 100k"]
+    if load_node != "vload":
+        lines.append("rrail vload 0 1meg")
+    return Top("ribar", ["spice/store.sp", "spice/rectifier.sp", "spice/ribar.sp"], lines, "xdut.xrect.", load_node)
+
+
+def rectifier_top(cell):
+    """A bare rectifier (ours or the plain reference) on the 100 pF store."""
+    return Top(cell, ["spice/store.sp", "spice/rectifier.sp", "benches/fixtures/plain_stage.sp"],
+               [f"xdut rf_p rf_n vstore 0 {cell}", "xstore vstore 0 store"], "xdut.")
+
+
+def stage_top(cell):
+    """One stage from vss to the store."""
+    return Top(cell, ["spice/store.sp", "benches/fixtures/plain_stage.sp"],
+               [f"xdut rf_p rf_n 0 vstore 0 {cell}", "xstore vstore 0 store"], "xdut.")
+
+
+def match_values():
+    text = (ROOT / "benches/fixtures/match_values.sp").read_text()
+    values = {}
+    for line in text.splitlines():
+        words = line.replace("=", " ").split()
+        if len(words) == 3 and words[0].lower() == ".param":
+            values[words[1].lower()] = words[2]
+    if MATCH_LS not in values or MATCH_CP not in values:
+        raise BenchError("benches/fixtures/match_values.sp lacks lmatch_ls or lmatch_cp")
+    return values
+
+
+class Simulator:
+    """Writes and runs one deck per run in its own folder under the bench's folder."""
+
+    def __init__(self, top, load_ohm, folder, header, cells):
+        self.top, self.load_ohm, self.folder = top, load_ohm, Path(folder)
+        self.header, self.cells = header, cells
+        self.count = 0
+        self.match = match_values()
+
+    def deck(self, amplitude, precharge, state, cycles):
+        stop = cycles * PERIOD
+        lines = [f"* {self.top.name} steady-state run", f'.include "{self.header}"', f'.include "{self.cells}"']
+        lines += [f'.include "{ROOT / path}"' for path in self.top.includes]
+        lines += [f'.include "{ROOT / "benches/fixtures/rf_drive.sp"}"',
+                  f".param lmatch_ls={self.match[MATCH_LS]} lmatch_cp={self.match[MATCH_CP]}",
+                  f"xsource src_p src_n rf_source amp={amplitude:.9g} freq={FREQUENCY:g}",
+                  f"xmatch src_p src_n meter_p meter_n lmatch ls={{lmatch_ls}} cp={{lmatch_cp}} q=30 freq={FREQUENCY:g}",
+                  "vmeter_p meter_p rf_p 0", "vmeter_n meter_n rf_n 0"]
+        lines += self.top.dut
+        if self.load_ohm is not None:
+            lines += [f"rload {self.top.load_node} load_meter {self.load_ohm:g}", "vmeter_load load_meter 0 0"]
+        # replica MIM unit on a 1 V/us ramp: the store's capacitance at this corner
+        lines += ["xreplica replica 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30",
+                  f"vreplica replica 0 pwl(0 0 {stop:.6g} {stop * 1e6:.6g})"]
+        if state:
+            lines += [f".ic v({node})={value:.6g}" for node, value in sorted(state.items())]
+        else:
+            lines.append(f".ic v(vstore)={precharge:.6g}")
+        lines += [".control", "set num_threads=1", "save all",
+                  f"tran {MAX_STEP:g} {stop:.6g} 0 {MAX_STEP:g}" + (" uic" if state else ""),
+                  "write run.raw", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def run(self, amplitude, precharge, state=None, cycles=SETTLE_CYCLES + AVERAGE_CYCLES):
+        self.count += 1
+        folder = self.folder / f"run{self.count:02d}"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "deck.sp").write_text(self.deck(amplitude, precharge, state, cycles))
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+        (folder / "ngspice.log").write_text(done.stdout + done.stderr)
+        if done.returncode != 0 or not (folder / "run.raw").exists():
+            raise BenchError(f"ngspice failed in {folder}; see ngspice.log")
+        for line in (done.stdout + done.stderr).splitlines():
+            if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower():
+                raise BenchError(f"ngspice in {folder}: {line.strip()}")
+        plot = rawfile.last(folder / "run.raw")
+        (folder / "run.raw").unlink()
+        return self.measure(plot, cycles, precharge)
+
+    def measure(self, plot, cycles, precharge):
+        t = rawfile.vector(plot, "time")
+        stop = cycles * PERIOD
+        start = stop - AVERAGE_CYCLES * PERIOD
+        vstore = rawfile.vector(plot, "vstore")
+        unit = -measure.mean(t, rawfile.vector(plot, "i(vreplica)"), start, stop) / 1e6
+        capacitance = unit * 55
+        delivered = measure.delivered_power(t, rawfile.vector(plot, "rf_p"), rawfile.vector(plot, "i(vmeter_p)"),
+                                            rawfile.vector(plot, "rf_n"), rawfile.vector(plot, "i(vmeter_n)"), start, stop)
+        drift, drift_node = 0.0, ""
+        for name, values in plot.items():
+            if name.startswith(self.top.levels) and "#" not in name and not name.startswith("i("):
+                moved = measure.level_drift(t, values, PERIOD, start, stop)
+                if abs(moved) > abs(drift):
+                    drift, drift_node = moved, name
+        state = {name: float(values[-1]) for name, values in plot.items()
+                 if (name.startswith("xdut.") or name == "vstore") and "#" not in name}
+        if self.load_ohm is None:
+            # no load of the bench's own: the residual is taken against the current that the
+            # delivered power could supply at the store voltage
+            load_current, load_power = delivered / measure.mean(t, vstore, start, stop), 0.0
+        else:
+            i_load = rawfile.vector(plot, "i(vmeter_load)")
+            load_current = measure.mean(t, i_load, start, stop)
+            load_power = measure.mean(t, rawfile.vector(plot, self.top.load_node) * i_load, start, stop)
+        return Run(delivered_w=delivered,
+                   net_current_a=measure.net_store_current(t, vstore, capacitance, start, stop),
+                   load_current_a=load_current,
+                   load_power_w=load_power,
+                   store_power_w=measure.store_power(t, vstore, capacitance, start, stop),
+                   drift_v=drift, drift_node=drift_node, vstore_v=measure.value_at(t, vstore, stop),
+                   state=state, plot=plot, window=(start, stop))
+
+
+def scaled_state(state, old, new):
+    """Inner nodes moved in proportion to the store, which keeps the stage ladder's shape."""
+    if not state or old <= 0:
+        return state
+    return {name: value * new / old for name, value in state.items()}
+
+
+def find_operating_point(simulate, target_dbm, amplitude, precharge, load_ohm, log=print,
+                         presettle=PRESETTLE_CYCLES, max_runs=MAX_RUNS):
+    """Secant on the precharge inside a power loop; simulate(amplitude, precharge, state, cycles) -> Run."""
+    first = simulate(amplitude, precharge, None, presettle)
+    state, precharge = first.state, max(first.vstore_v, 0.05)
+    default_slope = -2.0 / (load_ohm or 5e3)
+    slope = default_slope
+    previous = None
+    result = None
+    for count in range(1, max_runs + 1):
+        result = simulate(amplitude, precharge, state, SETTLE_CYCLES + AVERAGE_CYCLES)
+        error_db = measure.dbm(result.delivered_w) - target_dbm
+        residual = abs(result.net_current_a) / abs(result.load_current_a)
+        log(f"run {count}: amp {amplitude:.4g} V, precharge {precharge:.4f} V, delivered {measure.dbm(result.delivered_w):.3f} dBm, "
+            f"residual {100 * residual:.2f}%, drift {1e3 * result.drift_v:.2f} mV at {result.drift_node}")
+        settled = abs(result.drift_v) <= DRIFT_LIMIT_V
+        if residual <= RESIDUAL_LIMIT and abs(error_db) <= POWER_TOLERANCE_DB and settled:
+            return OperatingPoint(result, amplitude, precharge, count, True)
+        state = result.state
+        if abs(error_db) > POWER_TOLERANCE_DB:
+            amplitude *= 10 ** (-error_db / 20)
+            previous = None
+            continue
+        if residual <= RESIDUAL_LIMIT:
+            continue  # only the inner levels are still moving: run on from where they are
+        if previous and previous[0] != precharge and previous[1] != result.net_current_a:
+            slope = (result.net_current_a - previous[1]) / (precharge - previous[0])
+            if slope >= 0:
+                slope = default_slope
+        step = -result.net_current_a / slope
+        step = max(min(step, 0.3), -0.3)
+        previous = (precharge, result.net_current_a)
+        new = max(precharge + step, 0.02)
+        state = scaled_state(state, precharge, new)
+        precharge = new
+    return OperatingPoint(result, amplitude, precharge, max_runs, False)
+
+
+def initial_amplitude(target_dbm):
+    """Open-circuit amplitude of each source half that makes the available power 3 dB above the target."""
+    return math.sqrt(200 * 10 ** ((target_dbm + 3 - 30) / 10))
+
+
+def solve(top, target_dbm, load_ohm, precharge, label, log=None):
+    files = signoff_files()
+    folder = files["SIGNOFF_DIR"] / label
+    simulator = Simulator(top, load_ohm, folder, files["SIGNOFF_HEADER"], files["SIGNOFF_NETLIST"])
+    log = log or (lambda line: print(f"{label}: {line}", file=sys.stderr))
+    return find_operating_point(simulator.run, target_dbm, initial_amplitude(target_dbm), precharge, load_ohm, log), simulator
+
+
+def report(name, value, unit_scale=1.0):
+    print(f"{name} = {value * unit_scale:.6g}")
+
+
+def off_half_vgs(plot, devices, window):
+    """Largest off-half |Vgs| of the main devices of the rectifier.
+
+    A main device has its source on a rail that is also its body. An NMOS is in its off half while
+    its drain is above its source, a PMOS while its drain is below; the figure is the gate's drive
+    towards conduction then.
+    """
+    t = rawfile.vector(plot, "time")
+    inside = (t >= window[0]) & (t <= window[1])
+    worst, where = -math.inf, ""
+    for name, (model, nodes) in devices.items():
+        drain, gate, source, body = nodes
+        if source != body:
+            continue
+        voltage = {node: (np.zeros_like(t) if node == "0" else rawfile.vector(plot, node)) for node in (drain, gate, source)}
+        if "nfet" in model:
+            off = inside & (voltage[drain] > voltage[source])
+            drive = voltage[gate] - voltage[source]
+        elif "pfet" in model:
+            off = inside & (voltage[drain] < voltage[source])
+            drive = voltage[source] - voltage[gate]
+        else:
+            continue
+        if off.any():
+            value = float(drive[off].max())
+            if value > worst:
+                worst, where = value, name
+    if where == "":
+        raise BenchError("no main rectifier device was found to measure the off-half gate drive")
+    return worst, where
+
+
+def rectifier_devices(cells_path, instance="xdut.xrect", top_nodes=("rf_p", "rf_n", "vstore", "0")):
+    """{device: (model, [d, g, s, b])} of the MOSFETs of the rectifier under the bench's top instance."""
+    texts = [Path(cells_path).read_text(), (ROOT / "spice/rectifier.sp").read_text()]
+    flat = netlist.flatten(netlist.subcircuits(*texts), instance, "rectifier", list(top_nodes))
+    return {name: (model, nodes) for name, (model, nodes) in flat.items() if "fet" in model}
+
+
+def print_point(point, pce=True):
+    """The figures every steady-state bench prints beside its own."""
+    if pce:
+        report("pce_pct", point.pce_pct)
+    report("pdel_dbm", measure.dbm(point.run.delivered_w))
+    report("residual_pct", 100 * point.residual)
+    report("drift_mv", 1e3 * abs(point.run.drift_v))
+    report("search_runs", point.runs)
+    report("converged", 1 if point.converged else 0)

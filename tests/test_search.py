@@ -1,0 +1,73 @@
+import math
+
+import pytest
+
+from ribar import steady
+
+
+class Thevenin:
+    """A rectifier as k*A behind r_out, into r_load and a store; inner level relaxes by half each run."""
+
+    def __init__(self, k=4.0, r_out=30e3, r_load=20e3, conductance=2e-4, inner_error=0.05):
+        self.k, self.r_out, self.r_load, self.conductance = k, r_out, r_load, conductance
+        self.inner_error = inner_error
+        self.calls = []
+
+    def __call__(self, amplitude, precharge, state, cycles):
+        self.calls.append((amplitude, precharge, state is None, cycles))
+        if state is None:
+            error = self.inner_error
+        else:
+            error = state["xdut.xrect.gate"] / 2
+        rectifier = (self.k * amplitude - precharge) / self.r_out
+        load = precharge / self.r_load
+        return steady.Run(delivered_w=self.conductance * amplitude**2, net_current_a=rectifier - load,
+                          load_current_a=load, load_power_w=precharge * load, store_power_w=0.0,
+                          drift_v=error / 10, drift_node="xdut.xrect.gate", vstore_v=precharge,
+                          state={"xdut.xrect.gate": error, "vstore": precharge}, plot={}, window=(0, 1))
+
+    def operating_point(self, amplitude):
+        return self.k * amplitude * self.r_load / (self.r_out + self.r_load)
+
+
+def test_search_finds_store_voltage_and_power():
+    model = Thevenin()
+    point = steady.find_operating_point(model, -10.0, 0.5, 0.3, 20e3, log=lambda line: None)
+    assert point.converged
+    target_amplitude = math.sqrt(1e-4 / model.conductance)
+    assert point.amplitude == pytest.approx(target_amplitude, rel=0.012)
+    assert point.precharge == pytest.approx(model.operating_point(point.amplitude), rel=0.02)
+    assert point.residual <= 0.01
+    assert abs(10 * math.log10(point.run.delivered_w / 1e-3) + 10) <= 0.1
+
+
+def test_search_from_above_lands_on_the_same_point():
+    low = steady.find_operating_point(Thevenin(), -10.0, 0.5, 0.2, 20e3, log=lambda line: None)
+    high = steady.find_operating_point(Thevenin(), -10.0, 0.5, 1.6, 20e3, log=lambda line: None)
+    assert low.run.vstore_v == pytest.approx(high.run.vstore_v, abs=0.01)
+
+
+def test_search_runs_on_until_inner_levels_settle():
+    model = Thevenin(inner_error=0.2)
+    point = steady.find_operating_point(model, -10.0, 0.5, 0.3, 20e3, log=lambda line: None)
+    assert point.converged
+    assert abs(point.run.drift_v) <= steady.DRIFT_LIMIT_V
+    assert len(model.calls) >= 6
+
+
+def test_search_that_cannot_settle_says_so():
+    model = Thevenin()
+    model.r_out = -1.0  # net current rises with the store: no operating point
+    point = steady.find_operating_point(model, -10.0, 0.5, 0.3, 20e3, log=lambda line: None, max_runs=6)
+    assert not point.converged
+
+
+def test_first_run_presettles_without_state():
+    model = Thevenin()
+    steady.find_operating_point(model, -10.0, 0.5, 0.3, 20e3, log=lambda line: None)
+    assert model.calls[0][2] and model.calls[0][3] == steady.PRESETTLE_CYCLES
+    assert not any(call[2] for call in model.calls[1:])
+
+
+def test_scaled_state_follows_the_store():
+    assert steady.scaled_state({"a": 0.5, "b": -0.2}, 1.0, 1.2) == pytest.approx({"a": 0.6, "b": -0.24})

@@ -101,8 +101,13 @@ def _values(data, position, header):
         if len(numbers) != count * points:
             raise RawError(f"the file holds {len(numbers)} values, not {count * points}")
         block = np.array(numbers).reshape(points, count)
-    plot = {name: np.array(block[:, n]) for n, name in enumerate(header["names"])}
+    plot = {_bare(name): np.array(block[:, n]) for n, name in enumerate(header["names"])}
     return plot, position
+
+
+def _bare(name):
+    """ngspice writes node voltages as v(node) or as node alone; keep node alone."""
+    return name[2:-1] if name.startswith("v(") and name.endswith(")") else name
 
 
 def vector(plot, name):

@@ -30,6 +30,8 @@ ROOT = Path(__file__).resolve().parent.parent
 RESIDUAL_LIMIT = 0.01
 POWER_TOLERANCE_DB = 0.1
 DRIFT_LIMIT_V = 1e-3
+COARSE_POWER_DB = 1.0
+PRECHARGE_FLOOR = 0.02
 MAX_RUNS = 30
 
 # L-match fixture values, designed at tt for the cold-start point
@@ -156,7 +158,7 @@ class Simulator:
         else:
             lines.append(f".ic v(vstore)={precharge:.6g}")
         lines += [".control", "set num_threads=1", "save all",
-                  f"tran {MAX_STEP:g} {stop:.6g} 0 {MAX_STEP:g}" + (" uic" if state else ""),
+                  f"tran {MAX_STEP:g} {stop:.6g} 0 {MAX_STEP:g}",
                   "write run.raw", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
@@ -178,7 +180,9 @@ class Simulator:
 
     def measure(self, plot, cycles, precharge):
         t = rawfile.vector(plot, "time")
-        stop = cycles * PERIOD
+        stop = float(t[-1])
+        if abs(stop - cycles * PERIOD) > 0.01 * PERIOD:
+            raise BenchError(f"the run ended at {stop:g} s, not after {cycles} cycles")
         start = stop - AVERAGE_CYCLES * PERIOD
         vstore = rawfile.vector(plot, "vstore")
         unit = -measure.mean(t, rawfile.vector(plot, "i(vreplica)"), start, stop) / 1e6
@@ -219,40 +223,52 @@ def scaled_state(state, old, new):
 
 def find_operating_point(simulate, target_dbm, amplitude, precharge, load_ohm, log=print,
                          presettle=PRESETTLE_CYCLES, max_runs=MAX_RUNS):
-    """Secant on the precharge inside a power loop; simulate(amplitude, precharge, state, cycles) -> Run."""
+    """Secant on the precharge inside a power loop; simulate(amplitude, precharge, state, cycles) -> Run.
+
+    The inner loop finds the store's operating point at one amplitude. The outer loop then moves
+    the amplitude by the delivered power's error, over the slope of power against amplitude (in dB)
+    seen so far, since the rectifier's input resistance falls as the drive rises. Every run starts
+    its inner nodes from the end of the previous one, scaled to the new precharge.
+    """
     first = simulate(amplitude, precharge, None, presettle)
     state, precharge = first.state, max(first.vstore_v, 0.05)
-    default_slope = -2.0 / (load_ohm or 5e3)
-    slope = default_slope
-    previous = None
-    result = None
-    for count in range(1, max_runs + 1):
-        result = simulate(amplitude, precharge, state, SETTLE_CYCLES + AVERAGE_CYCLES)
+    slope = -2.0 / (load_ohm or 5e3)
+    powers, runs, result = [], 0, None
+    while runs < max_runs:
+        previous = None
+        while runs < max_runs:
+            result = simulate(amplitude, precharge, scaled_state(state, state.get("vstore", precharge), precharge),
+                              SETTLE_CYCLES + AVERAGE_CYCLES)
+            runs += 1
+            state = result.state
+            residual = abs(result.net_current_a) / abs(result.load_current_a)
+            log(f"run {runs}: amp {amplitude:.4g} V, precharge {precharge:.4f} V, delivered {measure.dbm(result.delivered_w):.3f} dBm, "
+                f"residual {100 * residual:.2f}%, drift {1e3 * result.drift_v:.2f} mV at {result.drift_node}")
+            if abs(measure.dbm(result.delivered_w) - target_dbm) > COARSE_POWER_DB:
+                break  # far off in power: mend the amplitude first
+            if residual <= RESIDUAL_LIMIT:
+                if abs(result.drift_v) <= DRIFT_LIMIT_V:
+                    break
+                continue  # only the inner levels are still moving: run on from where they are
+            if previous and previous[0] != precharge and previous[1] != result.net_current_a:
+                found = (result.net_current_a - previous[1]) / (precharge - previous[0])
+                slope = found if found < 0 else slope
+            previous = (precharge, result.net_current_a)
+            step = max(min(-result.net_current_a / slope, 0.3), -0.3)
+            if precharge <= PRECHARGE_FLOOR and step < 0:
+                break  # no operating point above the floor at this drive
+            precharge = max(precharge + step, PRECHARGE_FLOOR)
+        else:
+            break
         error_db = measure.dbm(result.delivered_w) - target_dbm
-        residual = abs(result.net_current_a) / abs(result.load_current_a)
-        log(f"run {count}: amp {amplitude:.4g} V, precharge {precharge:.4f} V, delivered {measure.dbm(result.delivered_w):.3f} dBm, "
-            f"residual {100 * residual:.2f}%, drift {1e3 * result.drift_v:.2f} mV at {result.drift_node}")
-        settled = abs(result.drift_v) <= DRIFT_LIMIT_V
-        if residual <= RESIDUAL_LIMIT and abs(error_db) <= POWER_TOLERANCE_DB and settled:
-            return OperatingPoint(result, amplitude, precharge, count, True)
-        state = result.state
-        if abs(error_db) > POWER_TOLERANCE_DB:
-            amplitude *= 10 ** (-error_db / 20)
-            previous = None
-            continue
-        if residual <= RESIDUAL_LIMIT:
-            continue  # only the inner levels are still moving: run on from where they are
-        if previous and previous[0] != precharge and previous[1] != result.net_current_a:
-            slope = (result.net_current_a - previous[1]) / (precharge - previous[0])
-            if slope >= 0:
-                slope = default_slope
-        step = -result.net_current_a / slope
-        step = max(min(step, 0.3), -0.3)
-        previous = (precharge, result.net_current_a)
-        new = max(precharge + step, 0.02)
-        state = scaled_state(state, precharge, new)
-        precharge = new
-    return OperatingPoint(result, amplitude, precharge, max_runs, False)
+        if abs(error_db) <= POWER_TOLERANCE_DB and residual <= RESIDUAL_LIMIT and abs(result.drift_v) <= DRIFT_LIMIT_V:
+            return OperatingPoint(result, amplitude, precharge, runs, True)
+        powers.append((20 * math.log10(amplitude), measure.dbm(result.delivered_w)))
+        gain = 2.0
+        if len(powers) >= 2 and powers[-1][0] != powers[-2][0]:
+            gain = min(max((powers[-1][1] - powers[-2][1]) / (powers[-1][0] - powers[-2][0]), 1.0), 6.0)
+        amplitude *= 10 ** (max(min(-error_db / gain, 10.0), -10.0) / 20)
+    return OperatingPoint(result, amplitude, precharge, runs, False)
 
 
 def initial_amplitude(target_dbm):

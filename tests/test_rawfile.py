@@ -57,3 +57,10 @@ def test_empty_file_fails(tmp_path):
     path.write_bytes(b"")
     with pytest.raises(rawfile.RawError):
         rawfile.read(path)
+
+
+def test_voltage_names_lose_their_wrapper(tmp_path):
+    path = tmp_path / "run.raw"
+    path.write_bytes(binary_raw(["time", "v(xdut.a)", "i(vmeter)"], [[0, 1.0, 2.0]]))
+    plot = rawfile.last(path)
+    assert set(plot) == {"time", "xdut.a", "i(vmeter)"}

@@ -1,0 +1,111 @@
+* RIBAR power-good detector bench
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/store.sp
+.include ../build/xschem/detector.spice
+
+.param vdd=1.2
+.csparam hold_level={vdd}
+.param t1=180u v1=1.8 t2=360u v2=0 t3=361u v3=0 t4=362u v4=0 t5=363u v5=0
+
+* store driven through a source resistance
+vsrc src 0 pwl(0 0 {t1} {v1} {t2} {v2} {t3} {v3} {t4} {v4} {t5} {v5})
+rsrc src vstore 1k
+xstore vstore 0 store
+vsense vstore vdet 0
+xdut vdet pg 0 detector
+
+* load-switch gate estimate
+cload pg 0 10f
+
+.control
+set num_threads=1
+save v(vstore) v(pg) i(vsense)
+
+* coarse ramp, 10 mV/us up to 1.8 V and back
+tran 0.1u 360u 0 0.2u
+meas tran t_up when v(vstore)=0.8 rise=1 > /dev/null
+meas tran pg_coarse max v(pg) from=0 to=t_up > /dev/null
+meas tran t_rise when v(pg)=0.4 rise=1 > /dev/null
+meas tran v_rise find v(vstore) at=t_rise > /dev/null
+meas tran t_fall when v(pg)=0.4 fall=1 > /dev/null
+meas tran v_fall find v(vstore) at=t_fall > /dev/null
+let rise_low = v_rise - 0.05
+let rise_high = v_rise + 0.05
+let fall_high = v_fall + 0.05
+let fall_low = v_fall - 0.05
+set rise_low = "$&rise_low"
+set rise_high = "$&rise_high"
+set fall_high = "$&fall_high"
+set fall_low = "$&fall_low"
+set pg_coarse = "$&pg_coarse"
+
+* slow ramps, 0.5 mV/us across 100 mV around each crossing
+alterparam t1=20u
+alterparam v1=$rise_low
+alterparam t2=220u
+alterparam v2=$rise_high
+alterparam t3=240u
+alterparam v3=$fall_high
+alterparam t4=440u
+alterparam v4=$fall_low
+alterparam t5=441u
+alterparam v5=$fall_low
+reset
+tran 0.1u 440u 0 0.5u
+meas tran t_rise when v(pg)=0.4 rise=1 > /dev/null
+meas tran v_rise find v(vstore) at=t_rise > /dev/null
+meas tran t_fall when v(pg)=0.4 fall=1 > /dev/null
+meas tran v_fall find v(vstore) at=t_fall > /dev/null
+set slow_rise = "$&v_rise"
+set slow_fall = "$&v_fall"
+
+* fast ramp, 0 to 0.8 V in 5 us
+alterparam t1=5u
+alterparam v1=0.8
+alterparam t2=6u
+alterparam v2=0.8
+alterparam t3=7u
+alterparam v3=0.8
+alterparam t4=8u
+alterparam v4=0.8
+alterparam t5=9u
+alterparam v5=0.8
+reset
+tran 10n 6u 0 10n
+meas tran pg_fast max v(pg) from=0 to=5u > /dev/null
+set pg_fast = "$&pg_fast"
+
+* 1 V/us ramp to 1.8 V, hold at vdd, then fall at 0.2 V/us to 0.5 V
+alterparam t1=1.8u
+alterparam v1=1.8
+alterparam t2=4.8u
+alterparam v2=$&hold_level
+alterparam t3=15u
+alterparam v3=$&hold_level
+alterparam t4=18.5u
+alterparam v4=0.5
+alterparam t5=25u
+alterparam v5=0.5
+reset
+tran 10n 25u 0 10n
+meas tran t_up when v(vstore)=0.8 rise=1 > /dev/null
+meas tran pg_step max v(pg) from=0 to=t_up > /dev/null
+meas tran t_first when v(pg)=0.4 rise=1 > /dev/null
+meas tran v_first find v(vstore) at=t_first > /dev/null
+meas tran idd avg i(vsense) from=10u to=15u > /dev/null
+meas tran t_cross when v(vstore)=$slow_fall fall=1 td=15u > /dev/null
+meas tran t_drop when v(pg)=0.4 fall=1 td=15u > /dev/null
+
+* figures
+let vth_rise_v = $slow_rise
+let vth_fall_v = $slow_fall
+let hyst_mv = 1000*(vth_rise_v - vth_fall_v)
+let pg_ramp_max_v = max(max($pg_coarse, $pg_fast), pg_step)
+let vstore_first_pg_v = v_first
+let idd_1v2_na = 1e9*idd
+let t_release_us = 1e6*(t_drop - t_cross)
+print vth_rise_v vth_fall_v hyst_mv pg_ramp_max_v vstore_first_pg_v idd_1v2_na t_release_us
+.endc
+
+.end

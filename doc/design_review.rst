@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan was reviewed once before any design work, by reading the requirements and the plan and
+working concrete cases by hand. Nothing was simulated in that review. Each finding below was fixed
+in the plan, and the last column names the test or run that covers it now.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Main gates held on pure DC levels conduct in reverse, because a MOSFET's source is simply
+       its lower terminal (tt, -10 dBm, 0.35 V a stage: the off NMOS sees about 0.4 V of gate drive).
+     - high
+     - Every main gate keeps its AC drive from the opposite RF node through a small coupling
+       capacitor; the auxiliary devices set only the DC level of the gate nodes.
+     - ``plain`` bench (stage and pair against the plain cell at -5, -10 and -12 dBm) and the
+       ``pce`` bench's ``vgs_off_max_v`` at every corner.
+   * - R2
+     - No stack of three 1.8 V diodes spans the clamp's corner ratio, and the knee was checked
+       against the wrong threshold.
+     - high
+     - Clamp points taken from the rows: the -5 dBm current below 1.80 V at ss_cold, leakage at
+       most 10% of the -12 dBm current at each corner's highest rising threshold plus 3 sigma.
+     - ``clamp`` design bench at three corners, rows ``coldstart_corners``, ``vout_m12dbm_100k``
+       and ``stress_max``.
+   * - R3
+     - A 1.20 V rising threshold sits on the 1.2 V operating level, and a high ss_cold threshold
+       leaves pg low at 1.2 V.
+     - high
+     - Rising threshold 1.15 V at tt with about 200 mV of hysteresis, falling threshold at most
+       1.15 V at every corner, idle current taken with pg high, L-match designed at the
+       cold-start point.
+     - ``detector`` bench at three corners, ``coldstart`` rows.
+   * - R4
+     - A steady-state bench reports its precharge, not the operating point (at 100 kOhm the store's
+       time constant is 3 to 4 us against 0.22 us of settling).
+     - medium
+     - Operating-point search by secant over the precharge inside the power loop, residual
+       printed, bench fails above 1%.
+     - ``tests/test_search.py`` (known-answer search cases) and the project rows
+       ``*_search_residual``; the two-precharge run is listed in the design notes.
+   * - R5
+     - A slow comparator adds false hysteresis on a fast ramp, and closing the load drains the
+       hysteresis faster than pg can release.
+     - medium
+     - Coarse then slow threshold ramps, 0.5 us release budget, cold start with en high and a
+       rail load, model relaxation fitted to the transistor delay.
+     - ``detector`` bench (``t_release_us``), ``coldstart`` figures (store minimum, pg period).
+   * - R6
+     - A quasi-static model misses 1 to 2.5 pF of internal charge on the 10 pF run.
+     - medium
+     - Internal-charge capacitance in the model, fitted from a 30 pF run.
+     - Belongs to the model work, which is not built yet (``model_agreement`` row).
+   * - R7
+     - A 10 kOhm rail at -5 dBm holds the store near the falling threshold, so the power loop
+       cannot converge.
+     - low
+     - The en-high stress case uses 47 kOhm on the rail.
+     - ``stress`` bench.
+   * - R8
+     - The CPU estimate left out the mismatch samples, the stress cold start and the search runs.
+     - low
+     - Cold starts stop 2 us after pg rises (hard stop at 33 us) and are scheduled first.
+     - CI wall time recorded in the README.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - On a fast cold start the store can outrun the reference, so the comparator sees a good
+       store and pg rises early (for example at 0.6 V), which the time-only cold-start figure
+       would report as a better result.
+     - high
+     - The detector bench adds a 1 V/us ramp from 0 V, and both cold starts print the store
+       voltage at the first pg rise.
+     - Project rows ``pg_first_rise_fast_ramp``, ``pg_first_rise_coldstart`` and
+       ``pg_first_rise_fast_coldstart`` (at least 0.85 V).
+   * - 2
+     - The gate and mid levels sit on small capacitors and settle over microseconds, so a search
+       on the store alone can converge on a temporary gate bias.
+     - medium
+     - Every run starts all inner nodes from the end of the previous run, and the bench requires
+       every cycle-averaged rectifier level to move by less than 1 mV across the window.
+     - ``drift_mv`` of each steady-state bench and the project rows ``*_search_drift``.

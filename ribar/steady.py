@@ -3,9 +3,13 @@
 Each run precharges the store (and every inner node, from the previous run), settles for 200 RF
 cycles and averages over the next 100. The store precharge is moved by secant until the window's
 mean net store current is within 1% of the load current, and the source amplitude is rescaled in
-the same loop until the delivered power is within 0.1 dB of the target. Inner nodes start from the
-end of the previous run, which is a whole number of cycles long and so ends at the source's
-starting phase; the rectifier's cycle-averaged levels must move by less than 1 mV over the window.
+the same loop until the delivered power is within 0.1 dB of the target. The rectifier's
+cycle-averaged levels must move by less than 1 mV over the window.
+
+A run restarts from the state of the previous one, taken in its last cycle at the instant the
+match inductor's current rises through zero, and the source starts at that phase. The operating
+point that ngspice solves with the node voltages held then needs no inductor current, so the
+coupling capacitors keep the charge they had.
 """
 
 import dataclasses
@@ -31,6 +35,7 @@ RESIDUAL_LIMIT = 0.01
 POWER_TOLERANCE_DB = 0.1
 DRIFT_LIMIT_V = 1e-3
 COARSE_POWER_DB = 1.0
+PHASE = "@phase"
 PRECHARGE_FLOOR = 0.02
 MAX_RUNS = 30
 
@@ -140,11 +145,12 @@ class Simulator:
 
     def deck(self, amplitude, precharge, state, cycles):
         stop = cycles * PERIOD
+        phase = state.get(PHASE, 0.0) if state else 0.0
         lines = [f"* {self.top.name} steady-state run", f'.include "{self.header}"', f'.include "{self.cells}"']
         lines += [f'.include "{ROOT / path}"' for path in self.top.includes]
         lines += [f'.include "{ROOT / "benches/fixtures/rf_drive.sp"}"',
                   f".param lmatch_ls={self.match[MATCH_LS]} lmatch_cp={self.match[MATCH_CP]}",
-                  f"xsource src_p src_n rf_source amp={amplitude:.9g} freq={FREQUENCY:g}",
+                  f"xsource src_p src_n rf_source amp={amplitude:.9g} freq={FREQUENCY:g} phase={phase:.6g}",
                   f"xmatch src_p src_n meter_p meter_n lmatch ls={{lmatch_ls}} cp={{lmatch_cp}} q=30 freq={FREQUENCY:g}",
                   "vmeter_p meter_p rf_p 0", "vmeter_n meter_n rf_n 0"]
         lines += self.top.dut
@@ -154,7 +160,7 @@ class Simulator:
         lines += ["xreplica replica 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30",
                   f"vreplica replica 0 pwl(0 0 {stop:.6g} {stop * 1e6:.6g})"]
         if state:
-            lines += [f".ic v({node})={value:.6g}" for node, value in sorted(state.items())]
+            lines += [f".ic v({node})={value:.6g}" for node, value in sorted(state.items()) if node != PHASE]
         else:
             lines.append(f".ic v(vstore)={precharge:.6g}")
         lines += [".control", "set num_threads=1", "save all",
@@ -176,9 +182,9 @@ class Simulator:
                 raise BenchError(f"ngspice in {folder}: {line.strip()}")
         plot = rawfile.last(folder / "run.raw")
         (folder / "run.raw").unlink()
-        return self.measure(plot, cycles, precharge)
+        return self.measure(plot, cycles, (state or {}).get(PHASE, 0.0))
 
-    def measure(self, plot, cycles, precharge):
+    def measure(self, plot, cycles, phase):
         t = rawfile.vector(plot, "time")
         stop = float(t[-1])
         if abs(stop - cycles * PERIOD) > 0.01 * PERIOD:
@@ -195,8 +201,7 @@ class Simulator:
                 moved = measure.level_drift(t, values, PERIOD, start, stop)
                 if abs(moved) > abs(drift):
                     drift, drift_node = moved, name
-        state = {name: float(values[-1]) for name, values in plot.items()
-                 if (name.startswith("xdut.") or name == "vstore") and "#" not in name}
+        state = restart_state(plot, t, phase)
         if self.load_ohm is None:
             # no load of the bench's own: the residual is taken against the current that the
             # delivered power could supply at the store voltage
@@ -214,11 +219,28 @@ class Simulator:
                    state=state, plot=plot, window=(start, stop))
 
 
+def restart_state(plot, t, phase):
+    """Node voltages at the last rising zero of the match inductor's current, and the source phase there."""
+    current = rawfile.vector(plot, "i(l.xmatch.lp)")
+    found = [when for when in measure.crossings(t, current, 0.0, "rise") if when >= t[-1] - 1.5 * PERIOD]
+    if not found:
+        raise BenchError("the match inductor's current never rose through zero in the last cycle")
+    when = found[-1]
+    state = {name: float(np.interp(when, t, values)) for name, values in plot.items() if _restartable(name)}
+    state[PHASE] = (phase + 360.0 * FREQUENCY * when) % 360.0
+    return state
+
+
+def _restartable(name):
+    """Nodes of the IP and the pins; source, meter and replica nodes are held by their sources."""
+    return "#" not in name and not name.startswith("i(") and (name.startswith("xdut.") or name in ("vstore", "rf_p", "rf_n"))
+
+
 def scaled_state(state, old, new):
     """Inner nodes moved in proportion to the store, which keeps the stage ladder's shape."""
     if not state or old <= 0:
         return state
-    return {name: value * new / old for name, value in state.items()}
+    return {name: value if name == PHASE else value * new / old for name, value in state.items()}
 
 
 def find_operating_point(simulate, target_dbm, amplitude, precharge, load_ohm, log=print,

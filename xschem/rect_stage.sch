@@ -16,7 +16,7 @@ C {lab_pin.sym} -300 -30 0 0 {name=l2 lab=a}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -60 0 0 {name=C2 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} -200 -90 0 0 {name=l3 lab=rfn}
 C {lab_pin.sym} -200 -30 0 0 {name=l4 lab=b}
-T {1 pF, 5x the drive node load} -360 0 0 0 0.2 0.2 {}
+T {1 pF, as in the reference cell} -360 0 0 0 0.2 0.2 {}
 T {Gate coupling} -400 100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 200 0 0 {name=C3 model=cap_mim_m3_1 W=5.7 L=5.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} -300 170 0 0 {name=l5 lab=rfn}
@@ -31,7 +31,7 @@ C {lab_pin.sym} 120 -30 0 1 {name=l9 lab=a}
 C {lab_pin.sym} 80 0 0 0 {name=l10 lab=gna}
 C {lab_pin.sym} 120 30 0 1 {name=l11 lab=vlo}
 C {lab_pin.sym} 120 0 0 1 {name=l12 lab=vlo}
-T {20 um: PCE flat above this at -5 dBm} 140 20 0 0 0.2 0.2 {}
+T {20 um: 30 um gave no more PCE at -5 dBm} 140 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M2 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l13 lab=b}
 C {lab_pin.sym} 380 0 0 0 {name=l14 lab=gnb}

@@ -96,3 +96,18 @@ def flatten(circuits, instance, model, nodes):
         elif kind == "m":
             devices[f"{instance}.{name}"] = (sub, where)
     return devices
+
+
+def widths(circuits):
+    """{element name: W} of the kit MOSFETs, by element name within its subcircuit."""
+    found = {}
+    for _, elements in circuits.values():
+        for words in elements:
+            for word in words[1:]:
+                key, _, value = word.partition("=")
+                if key.lower() == "w":
+                    try:
+                        found[words[0].lower()] = float(value)
+                    except ValueError:
+                        raise NetlistError(f"{words[0]}: W={value} is not a number") from None
+    return found

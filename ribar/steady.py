@@ -7,9 +7,10 @@ the same loop until the delivered power is within 0.1 dB of the target. The rect
 cycle-averaged levels must move by less than 1 mV over the window.
 
 A run restarts from the state of the previous one, taken in its last cycle at the instant the
-match inductor's current rises through zero, and the source starts at that phase. The operating
-point that ngspice solves with the node voltages held then needs no inductor current, so the
-coupling capacitors keep the charge they had.
+match inductor's current rises through zero, and the source starts at that phase. The run skips
+the operating point (uic), so every capacitor keeps the charge it had and the inductors start at
+the zero current they had. An operating point with the nodes held would drive a large DC current
+through the inductors and kick the coupling capacitors on every restart.
 """
 
 import dataclasses
@@ -164,7 +165,7 @@ class Simulator:
         else:
             lines.append(f".ic v(vstore)={precharge:.6g}")
         lines += [".control", "set num_threads=1", "save all",
-                  f"tran {MAX_STEP:g} {stop:.6g} 0 {MAX_STEP:g}",
+                  f"tran {MAX_STEP:g} {stop:.6g} 0 {MAX_STEP:g}" + (" uic" if state else ""),
                   "write run.raw", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
@@ -313,40 +314,41 @@ def report(name, value, unit_scale=1.0):
 def off_half_vgs(plot, devices, window):
     """Largest off-half |Vgs| of the main devices of the rectifier.
 
-    A main device has its source on a rail that is also its body. An NMOS is in its off half while
-    its drain is above its source, a PMOS while its drain is below; the figure is the gate's drive
-    towards conduction then.
+    The main devices are the four widest MOSFETs of each stage, with their sources on the rails.
+    An NMOS is in its off half while its drain is above its source, a PMOS while its drain is
+    below; the figure is the gate's drive towards conduction then.
     """
     t = rawfile.vector(plot, "time")
     inside = (t >= window[0]) & (t <= window[1])
     worst, where = -math.inf, ""
-    for name, (model, nodes) in devices.items():
-        drain, gate, source, body = nodes
-        if source != body:
-            continue
+    stages = {}
+    for name, device in devices.items():
+        stages.setdefault(name.rsplit(".", 1)[0], []).append((device[2], name))
+    main = {name for members in stages.values() for _, name in sorted(members, reverse=True)[:4]}
+    for name in sorted(main):
+        model, (drain, gate, source, _), _ = devices[name]
         voltage = {node: (np.zeros_like(t) if node == "0" else rawfile.vector(plot, node)) for node in (drain, gate, source)}
         if "nfet" in model:
             off = inside & (voltage[drain] > voltage[source])
             drive = voltage[gate] - voltage[source]
-        elif "pfet" in model:
+        else:
             off = inside & (voltage[drain] < voltage[source])
             drive = voltage[source] - voltage[gate]
-        else:
-            continue
-        if off.any():
-            value = float(drive[off].max())
-            if value > worst:
-                worst, where = value, name
+        if off.any() and float(drive[off].max()) > worst:
+            worst, where = float(drive[off].max()), name
     if where == "":
         raise BenchError("no main rectifier device was found to measure the off-half gate drive")
     return worst, where
 
 
 def rectifier_devices(cells_path, instance="xdut.xrect", top_nodes=("rf_p", "rf_n", "vstore", "0")):
-    """{device: (model, [d, g, s, b])} of the MOSFETs of the rectifier under the bench's top instance."""
+    """{device: (model, [d, g, s, b], total width)} of the MOSFETs of the rectifier under the bench's top instance."""
     texts = [Path(cells_path).read_text(), (ROOT / "spice/rectifier.sp").read_text()]
-    flat = netlist.flatten(netlist.subcircuits(*texts), instance, "rectifier", list(top_nodes))
-    return {name: (model, nodes) for name, (model, nodes) in flat.items() if "fet" in model}
+    circuits = netlist.subcircuits(*texts)
+    flat = netlist.flatten(circuits, instance, "rectifier", list(top_nodes))
+    widths = netlist.widths(circuits)
+    return {name: (model, nodes, widths.get(name.rsplit(".", 1)[-1], 0.0))
+            for name, (model, nodes) in flat.items() if "fet" in model}
 
 
 def print_point(point, pce=True):

@@ -67,7 +67,7 @@ def _element(words):
 
 
 def flatten(circuits, instance, model, nodes):
-    """Kit devices under one instance: {ngspice device name: (model, [ngspice node names])}.
+    """Kit devices under one instance: {ngspice device name: (model, [ngspice node names], W)}.
 
     Node names follow ngspice: an inner node n of instance xdut.x1 is xdut.x1.n, and a port takes
     its parent's node.
@@ -90,24 +90,21 @@ def flatten(circuits, instance, model, nodes):
         kind, name, inner, sub = _element(words)
         where = [node(one) for one in inner]
         if kind == "x" and KIT_DEVICE.fullmatch(sub):
-            devices[f"{instance}.{name}"] = (sub, where)
+            devices[f"{instance}.{name}"] = (sub, where, _width(words))
         elif kind == "x":
             devices.update(flatten(circuits, f"{instance}.{name}", sub, where))
         elif kind == "m":
-            devices[f"{instance}.{name}"] = (sub, where)
+            devices[f"{instance}.{name}"] = (sub, where, _width(words))
     return devices
 
 
-def widths(circuits):
-    """{element name: W} of the kit MOSFETs, by element name within its subcircuit."""
-    found = {}
-    for _, elements in circuits.values():
-        for words in elements:
-            for word in words[1:]:
-                key, _, value = word.partition("=")
-                if key.lower() == "w":
-                    try:
-                        found[words[0].lower()] = float(value)
-                    except ValueError:
-                        raise NetlistError(f"{words[0]}: W={value} is not a number") from None
-    return found
+
+def _width(words):
+    for word in words[1:]:
+        key, _, value = word.partition("=")
+        if key.lower() == "w":
+            try:
+                return float(value)
+            except ValueError:
+                raise NetlistError(f"{words[0]}: W={value} is not a number") from None
+    return 0.0

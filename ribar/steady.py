@@ -344,11 +344,8 @@ def off_half_vgs(plot, devices, window):
 def rectifier_devices(cells_path, instance="xdut.xrect", top_nodes=("rf_p", "rf_n", "vstore", "0")):
     """{device: (model, [d, g, s, b], total width)} of the MOSFETs of the rectifier under the bench's top instance."""
     texts = [Path(cells_path).read_text(), (ROOT / "spice/rectifier.sp").read_text()]
-    circuits = netlist.subcircuits(*texts)
-    flat = netlist.flatten(circuits, instance, "rectifier", list(top_nodes))
-    widths = netlist.widths(circuits)
-    return {name: (model, nodes, widths.get(name.rsplit(".", 1)[-1], 0.0))
-            for name, (model, nodes) in flat.items() if "fet" in model}
+    flat = netlist.flatten(netlist.subcircuits(*texts), instance, "rectifier", list(top_nodes))
+    return {name: device for name, device in flat.items() if "fet" in device[0]}
 
 
 def print_point(point, pce=True):

@@ -22,7 +22,7 @@ x2 n out vss leaf
 def test_flatten_names_nodes_as_ngspice_does():
     circuits = netlist.subcircuits(CELLS, ABOVE)
     devices = netlist.flatten(circuits, "xdut", "pair", ["rf_p", "rf_n", "vstore", "0"])
-    assert devices["xdut.x1.xm1"] == ("sky130_fd_pr__nfet_01v8_lvt", ["rf_p", "rf_n", "0", "0"])
+    assert devices["xdut.x1.xm1"] == ("sky130_fd_pr__nfet_01v8_lvt", ["rf_p", "rf_n", "0", "0"], 2.0)
     assert devices["xdut.x2.xm1"][1] == ["rf_n", "vstore", "0", "0"]
     assert devices["xdut.x1.xc1"][1] == ["rf_p", "xdut.x1.inner"]
     assert "xdut.x1.c1" not in devices
@@ -44,3 +44,9 @@ def test_missing_subcircuit_fails():
 def test_stray_continuation_fails():
     with pytest.raises(netlist.NetlistError):
         netlist.subcircuits("+ W=1\n")
+
+
+def test_garbled_width_fails():
+    circuits = netlist.subcircuits(".subckt bad a b\nXM1 a b a a sky130_fd_pr__nfet_01v8 W=wide L=0.15\n.ends\n")
+    with pytest.raises(netlist.NetlistError):
+        netlist.flatten(circuits, "x", "bad", ["p", "q"])

@@ -48,18 +48,29 @@ def delivered_power(t, v_p, i_p, v_n, i_n, start, stop):
     return mean(t, v_p * i_p + v_n * i_n, start, stop)
 
 
-def store_power(t, v_store, c_store, start, stop):
+def _ends(t, v_store, start, stop, period):
+    """Store levels at the window's ends: instants, or with a period the first and last cycle means,
+    which keeps the RF ripple out of the slope. Returns (first, final, time between them)."""
+    if period is None:
+        return value_at(t, v_store, start), value_at(t, v_store, stop), stop - start
+    if stop - start < 2 * period:
+        raise MeasureError("the window holds fewer than two cycles")
+    first, final = mean(t, v_store, start, start + period), mean(t, v_store, stop - period, stop)
+    return first, final, stop - start - period
+
+
+def store_power(t, v_store, c_store, start, stop, period=None):
     """Rate of change of the store's energy over the window."""
     if not c_store > 0:
         raise MeasureError("the store capacitance must be positive")
-    first, final = value_at(t, v_store, start), value_at(t, v_store, stop)
-    return 0.5 * c_store * (final**2 - first**2) / (stop - start)
+    first, final, span = _ends(t, v_store, start, stop, period)
+    return 0.5 * c_store * (final**2 - first**2) / span
 
 
-def output_power(t, v_store, i_load, c_store, start, stop):
+def output_power(t, v_store, i_load, c_store, start, stop, period=None):
     """Mean power into the load plus the store's energy change over the window."""
     t, (v_store, i_load) = _check(t, v_store, i_load)
-    return mean(t, v_store * i_load, start, stop) + store_power(t, v_store, c_store, start, stop)
+    return mean(t, v_store * i_load, start, stop) + store_power(t, v_store, c_store, start, stop, period)
 
 
 def pce_pct(p_out, p_delivered):
@@ -68,9 +79,10 @@ def pce_pct(p_out, p_delivered):
     return 100.0 * p_out / p_delivered
 
 
-def net_store_current(t, v_store, c_store, start, stop):
+def net_store_current(t, v_store, c_store, start, stop, period=None):
     """Mean net current into the store over the window, from its voltage change."""
-    return c_store * (value_at(t, v_store, stop) - value_at(t, v_store, start)) / (stop - start)
+    first, final, span = _ends(t, v_store, start, stop, period)
+    return c_store * (final - first) / span
 
 
 def dbm(watts):

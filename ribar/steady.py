@@ -38,6 +38,8 @@ DRIFT_LIMIT_V = 1e-3
 COARSE_POWER_DB = 1.0
 PHASE = "@phase"
 PRECHARGE_FLOOR = 0.02
+SECANT_MIN_STEP_V = 5e-3
+MAX_STEP_V = 0.15
 MAX_RUNS = 30
 
 # L-match fixture values, designed at tt for the cold-start point
@@ -173,7 +175,20 @@ class Simulator:
         self.count += 1
         folder = self.folder / f"run{self.count:02d}"
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "deck.sp").write_text(self.deck(amplitude, precharge, state, cycles))
+        deck = self.deck(amplitude, precharge, state, cycles)
+        try:
+            plot = self._ngspice(folder, deck)
+        except BenchError:
+            if not state:
+                raise
+            # uic can leave a device's inner node far from its terminals and stall the first
+            # step; the same run from a held operating point is the fallback
+            plot = self._ngspice(folder, deck.replace(" uic\n", "\n"))
+        return self.measure(plot, cycles, (state or {}).get(PHASE, 0.0))
+
+    def _ngspice(self, folder, deck):
+        (folder / "deck.sp").write_text(deck)
+        (folder / "run.raw").unlink(missing_ok=True)
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
         (folder / "ngspice.log").write_text(done.stdout + done.stderr)
         if done.returncode != 0 or not (folder / "run.raw").exists():
@@ -183,7 +198,7 @@ class Simulator:
                 raise BenchError(f"ngspice in {folder}: {line.strip()}")
         plot = rawfile.last(folder / "run.raw")
         (folder / "run.raw").unlink()
-        return self.measure(plot, cycles, (state or {}).get(PHASE, 0.0))
+        return plot
 
     def measure(self, plot, cycles, phase):
         t = rawfile.vector(plot, "time")
@@ -212,10 +227,10 @@ class Simulator:
             load_current = measure.mean(t, i_load, start, stop)
             load_power = measure.mean(t, rawfile.vector(plot, self.top.load_node) * i_load, start, stop)
         return Run(delivered_w=delivered,
-                   net_current_a=measure.net_store_current(t, vstore, capacitance, start, stop),
+                   net_current_a=measure.net_store_current(t, vstore, capacitance, start, stop, PERIOD),
                    load_current_a=load_current,
                    load_power_w=load_power,
-                   store_power_w=measure.store_power(t, vstore, capacitance, start, stop),
+                   store_power_w=measure.store_power(t, vstore, capacitance, start, stop, PERIOD),
                    drift_v=drift, drift_node=drift_node, vstore_v=measure.value_at(t, vstore, stop),
                    state=state, plot=plot, window=(start, stop))
 
@@ -255,7 +270,8 @@ def find_operating_point(simulate, target_dbm, amplitude, precharge, load_ohm, l
     """
     first = simulate(amplitude, precharge, None, presettle)
     state, precharge = first.state, max(first.vstore_v, 0.05)
-    slope = -2.0 / (load_ohm or 5e3)
+    default_slope = -2.0 / (load_ohm or 5e3)
+    slope = default_slope
     powers, runs, result = [], 0, None
     while runs < max_runs:
         previous = None
@@ -273,11 +289,13 @@ def find_operating_point(simulate, target_dbm, amplitude, precharge, load_ohm, l
                 if abs(result.drift_v) <= DRIFT_LIMIT_V:
                     break
                 continue  # only the inner levels are still moving: run on from where they are
-            if previous and previous[0] != precharge and previous[1] != result.net_current_a:
+            if previous and abs(precharge - previous[0]) >= SECANT_MIN_STEP_V:
                 found = (result.net_current_a - previous[1]) / (precharge - previous[0])
-                slope = found if found < 0 else slope
+                # a secant over a short step is mostly run-to-run noise; keep the old slope then
+                if default_slope * 20 <= found <= default_slope / 10:
+                    slope = found
             previous = (precharge, result.net_current_a)
-            step = max(min(-result.net_current_a / slope, 0.3), -0.3)
+            step = max(min(-result.net_current_a / slope, MAX_STEP_V), -MAX_STEP_V)
             if precharge <= PRECHARGE_FLOOR and step < 0:
                 break  # no operating point above the floor at this drive
             precharge = max(precharge + step, PRECHARGE_FLOOR)

@@ -137,3 +137,16 @@ def test_window_outside_run_fails():
     t, wave = sine_run()
     with pytest.raises(measure.MeasureError):
         measure.mean(t, wave, 0, 20 * PERIOD)
+
+
+def test_cycle_means_keep_ripple_out_of_the_store_slope():
+    t, wave = sine_run(cycles=20, points=200)
+    # 0.1 V/us ramp under 20 mV of ripple, window ending on a ripple peak
+    v_store = 1.0 + 0.1e6 * t + 0.02 * np.cos(2 * math.pi * FREQUENCY * t)
+    current = measure.net_store_current(t, v_store, 100e-12, 0, 20 * PERIOD, PERIOD)
+    assert current == pytest.approx(10e-6, rel=1e-3)
+    power = measure.store_power(t, v_store, 100e-12, 0, 20 * PERIOD, PERIOD)
+    level = 1.0 + 0.1e6 * 10 * PERIOD
+    assert power == pytest.approx(100e-12 * level * 0.1e6, rel=2e-2)
+    with pytest.raises(measure.MeasureError):
+        measure.net_store_current(t, v_store, 100e-12, 0, 1.5 * PERIOD, PERIOD)

@@ -41,12 +41,18 @@ C {lab_pin.sym} 1080 200 0 0 {name=l26 lab=vstore}
 C {lab_pin.sym} 1120 230 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 1120 200 0 1 {name=l28 lab=vss}
 T {six 20 um triode devices in series act as a pull-down of about 10 Mohm, the shortest MOS chain that keeps the sense current near 10 nA} 100 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 450 0 0 {name=M8 L=1 W=200 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 450 0 0 {name=M8 L=1 W=600 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 420 0 1 {name=l29 lab=vstore}
 C {lab_pin.sym} 80 450 0 0 {name=l30 lab=sense}
 C {lab_pin.sym} 120 480 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 120 450 0 1 {name=l32 lab=vss}
-T {shunt: wide for a steep subthreshold knee, 1 um long to cut leakage at ff_hot} 140 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 450 0 0 {name=M9 L=1 W=600 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 420 0 1 {name=l35 lab=vstore}
+C {lab_pin.sym} 280 450 0 0 {name=l36 lab=sense}
+C {lab_pin.sym} 320 480 0 1 {name=l37 lab=vss}
+C {lab_pin.sym} 320 450 0 1 {name=l38 lab=vss}
+T {shunt, two 600 um halves: wide so that 140 uA stays near subthreshold at ss_cold,
+1 um long to cut leakage at ff_hot. The kit finds no model above 1000 um in one instance.} 100 510 0 0 0.2 0.2 {}
 C {devices/capa.sym} 400 0 0 0 {name=Cw1 m=1 value=2f}
 C {lab_pin.sym} 400 -30 0 1 {name=l33 lab=sense}
 C {lab_pin.sym} 400 30 0 1 {name=l34 lab=vss}

@@ -6,11 +6,13 @@ mean net store current is within 1% of the load current, and the source amplitud
 the same loop until the delivered power is within 0.1 dB of the target. The rectifier's
 cycle-averaged levels must move by less than 1 mV over the window.
 
-A run restarts from the state of the previous one, taken in its last cycle at the instant the
-match inductor's current rises through zero, and the source starts at that phase. The run skips
-the operating point (uic), so every capacitor keeps the charge it had and the inductors start at
-the zero current they had. An operating point with the nodes held would drive a large DC current
-through the inductors and kick the coupling capacitors on every restart.
+A run restarts from the rectifier's node voltages at the end of the previous one, scaled to the
+new precharge. They are taken in the last cycle at the instant the pins sit at the source's
+open-circuit voltage, and the source restarts at that phase. ngspice's operating point with those
+nodes held then puts the pins where they were, with no DC current through the match, and it sets
+the clamp, detector and switch to their quasi-static state at the precharge. That matters because
+the clamp's sense node settles over tens of microseconds. Restarting without an operating point
+(uic) instead leaves the devices' inner nodes at 0 V, which can stall the first step.
 """
 
 import dataclasses
@@ -58,7 +60,8 @@ class Top:
     name: str
     includes: list
     dut: list
-    levels: str  # node prefix whose cycle-averaged levels must settle
+    levels: tuple  # node prefixes whose cycle-averaged levels must settle
+    restart: tuple  # node prefixes carried from run to run; the rest come from the operating point
     load_node: str = "vstore"
 
 
@@ -110,19 +113,20 @@ def ribar_top(en_high=False, load_node="vstore"):
     lines = ["xdut rf_p rf_n vstore pg en vload 0 ribar", "ren en " + ("vstore" if en_high else "0") + " 100k"]
     if load_node != "vload":
         lines.append("rrail vload 0 1meg")
-    return Top("ribar", ["spice/store.sp", "spice/rectifier.sp", "spice/ribar.sp"], lines, "xdut.xrect.", load_node)
+    return Top("ribar", ["spice/store.sp", "spice/rectifier.sp", "spice/ribar.sp"], lines,
+               ("xdut.xrect.", "xdut.xclamp."), ("xdut.xrect.",), load_node)
 
 
 def rectifier_top(cell):
     """A bare rectifier (ours or the plain reference) on the 100 pF store."""
     return Top(cell, ["spice/store.sp", "spice/rectifier.sp", "benches/fixtures/plain_stage.sp"],
-               [f"xdut rf_p rf_n vstore 0 {cell}", "xstore vstore 0 store"], "xdut.")
+               [f"xdut rf_p rf_n vstore 0 {cell}", "xstore vstore 0 store"], ("xdut.",), ("xdut.",))
 
 
 def stage_top(cell):
     """One stage from vss to the store."""
     return Top(cell, ["spice/store.sp", "benches/fixtures/plain_stage.sp"],
-               [f"xdut rf_p rf_n 0 vstore 0 {cell}", "xstore vstore 0 store"], "xdut.")
+               [f"xdut rf_p rf_n 0 vstore 0 {cell}", "xstore vstore 0 store"], ("xdut.",), ("xdut.",))
 
 
 def match_values():
@@ -167,7 +171,7 @@ class Simulator:
         else:
             lines.append(f".ic v(vstore)={precharge:.6g}")
         lines += [".control", "set num_threads=1", "save all",
-                  f"tran {MAX_STEP:g} {stop:.6g} 0 {MAX_STEP:g}" + (" uic" if state else ""),
+                  f"tran {MAX_STEP:g} {stop:.6g} 0 {MAX_STEP:g}",
                   "write run.raw", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
@@ -175,15 +179,7 @@ class Simulator:
         self.count += 1
         folder = self.folder / f"run{self.count:02d}"
         folder.mkdir(parents=True, exist_ok=True)
-        deck = self.deck(amplitude, precharge, state, cycles)
-        try:
-            plot = self._ngspice(folder, deck)
-        except BenchError:
-            if not state:
-                raise
-            # uic can leave a device's inner node far from its terminals and stall the first
-            # step; the same run from a held operating point is the fallback
-            plot = self._ngspice(folder, deck.replace(" uic\n", "\n"))
+        plot = self._ngspice(folder, self.deck(amplitude, precharge, state, cycles))
         return self.measure(plot, cycles, (state or {}).get(PHASE, 0.0))
 
     def _ngspice(self, folder, deck):
@@ -217,7 +213,7 @@ class Simulator:
                 moved = measure.level_drift(t, values, PERIOD, start, stop)
                 if abs(moved) > abs(drift):
                     drift, drift_node = moved, name
-        state = restart_state(plot, t, phase)
+        state = restart_state(plot, t, phase, self.top.restart)
         if self.load_ohm is None:
             # no load of the bench's own: the residual is taken against the current that the
             # delivered power could supply at the store voltage
@@ -235,21 +231,17 @@ class Simulator:
                    state=state, plot=plot, window=(start, stop))
 
 
-def restart_state(plot, t, phase):
-    """Node voltages at the last rising zero of the match inductor's current, and the source phase there."""
-    current = rawfile.vector(plot, "i(l.xmatch.lp)")
-    found = [when for when in measure.crossings(t, current, 0.0, "rise") if when >= t[-1] - 1.5 * PERIOD]
+def restart_state(plot, t, phase, prefixes):
+    """Rectifier node voltages where the pin last rose through the source's open-circuit voltage, and the phase there."""
+    across = rawfile.vector(plot, "xsource.sp") - rawfile.vector(plot, "rf_p")
+    found = [when for when in measure.crossings(t, across, 0.0, "rise") if when >= t[-1] - 1.5 * PERIOD]
     if not found:
-        raise BenchError("the match inductor's current never rose through zero in the last cycle")
+        raise BenchError("the source never rose through the pin voltage in the last cycle")
     when = found[-1]
-    state = {name: float(np.interp(when, t, values)) for name, values in plot.items() if _restartable(name)}
+    state = {name: float(np.interp(when, t, values)) for name, values in plot.items()
+             if "#" not in name and (name.startswith(prefixes) or name == "vstore")}
     state[PHASE] = (phase + 360.0 * FREQUENCY * when) % 360.0
     return state
-
-
-def _restartable(name):
-    """Nodes of the IP and the pins; source, meter and replica nodes are held by their sources."""
-    return "#" not in name and not name.startswith("i(") and (name.startswith("xdut.") or name in ("vstore", "rf_p", "rf_n"))
 
 
 def scaled_state(state, old, new):
@@ -292,7 +284,7 @@ def find_operating_point(simulate, target_dbm, amplitude, precharge, load_ohm, l
             if previous and abs(precharge - previous[0]) >= SECANT_MIN_STEP_V:
                 found = (result.net_current_a - previous[1]) / (precharge - previous[0])
                 # a secant over a short step is mostly run-to-run noise; keep the old slope then
-                if default_slope * 20 <= found <= default_slope / 10:
+                if default_slope * 1000 <= found <= default_slope / 10:
                     slope = found
             previous = (precharge, result.net_current_a)
             step = max(min(-result.net_current_a / slope, MAX_STEP_V), -MAX_STEP_V)

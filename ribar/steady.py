@@ -280,7 +280,9 @@ def find_operating_point(simulate, target_dbm, amplitude, precharge, load_ohm, l
             if residual <= RESIDUAL_LIMIT:
                 if abs(result.drift_v) <= DRIFT_LIMIT_V:
                     break
-                continue  # only the inner levels are still moving: run on from where they are
+                # only the inner levels are still moving: run on from where the last run ended
+                precharge = state.get("vstore", precharge)
+                continue
             if previous and abs(precharge - previous[0]) >= SECANT_MIN_STEP_V:
                 found = (result.net_current_a - previous[1]) / (precharge - previous[0])
                 # a secant over a short step is mostly run-to-run noise; keep the old slope then

@@ -2,6 +2,7 @@
 
 import subprocess
 import sys
+import tempfile
 import time
 from pathlib import Path
 
@@ -34,12 +35,19 @@ def plot(raw, target):
 def main():
     print("cold start at tt: running the whole circuit in ngspice (several minutes)", flush=True)
     began = time.time()
-    done = subprocess.run(["signoff", "sim", "signoff/ribar.toml", "coldstart", "--corner", "tt"], cwd=ROOT,
-                          capture_output=True, text=True)
-    print(done.stdout.strip())
-    if done.returncode != 0:
-        print(done.stderr.strip(), file=sys.stderr)
-        return done.returncode
+    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
+        job = subprocess.Popen(["signoff", "sim", "signoff/ribar.toml", "coldstart", "--corner", "tt"], cwd=ROOT,
+                               stdout=out, stderr=err, text=True)
+        while job.poll() is None:
+            time.sleep(1)
+            print(f"\r  running for {time.time() - began:4.0f} s", end="", flush=True)
+        print()
+        out.seek(0)
+        err.seek(0)
+        print(out.read().strip())
+        if job.returncode != 0:
+            print(err.read().strip(), file=sys.stderr)
+            return job.returncode
     found = sorted((ROOT / "build/signoff").glob("ribar.sim.coldstart/**/coldstart.raw"), key=lambda path: path.stat().st_mtime)
     if not found:
         print("the cold start wrote no coldstart.raw", file=sys.stderr)

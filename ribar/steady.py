@@ -38,6 +38,7 @@ RESIDUAL_LIMIT = 0.01
 POWER_TOLERANCE_DB = 0.1
 DRIFT_LIMIT_V = 1e-3
 COARSE_POWER_DB = 1.0
+COARSE_RESIDUAL = 0.1  # beyond this the delivered power says little: find the store level first
 PHASE = "@phase"
 PRECHARGE_FLOOR = 0.02
 SECANT_MIN_STEP_V = 5e-3
@@ -273,10 +274,13 @@ def find_operating_point(simulate, target_dbm, amplitude, precharge, load_ohm, l
             runs += 1
             state = result.state
             residual = abs(result.net_current_a) / abs(result.load_current_a)
-            log(f"run {runs}: amp {amplitude:.4g} V, precharge {precharge:.4f} V, delivered {measure.dbm(result.delivered_w):.3f} dBm, "
+            log(f"run {runs}: amp {amplitude:.4g} V, precharge {precharge:.4f} V, delivered {delivered_text(result.delivered_w)}, "
                 f"residual {100 * residual:.2f}%, drift {1e3 * result.drift_v:.2f} mV at {result.drift_node}")
-            if abs(measure.dbm(result.delivered_w) - target_dbm) > COARSE_POWER_DB:
-                break  # far off in power: mend the amplitude first
+            # far off in power: mend the amplitude first, unless the store is so far from its level
+            # (or above it, sending power back to the source) that the power means little yet
+            if (result.delivered_w > 0 and residual <= COARSE_RESIDUAL
+                    and abs(measure.dbm(result.delivered_w) - target_dbm) > COARSE_POWER_DB):
+                break
             if residual <= RESIDUAL_LIMIT:
                 if abs(result.drift_v) <= DRIFT_LIMIT_V:
                     break
@@ -295,6 +299,8 @@ def find_operating_point(simulate, target_dbm, amplitude, precharge, load_ohm, l
             precharge = max(precharge + step, PRECHARGE_FLOOR)
         else:
             break
+        if not result.delivered_w > 0:
+            break  # no run count left to bring the store down to its level
         error_db = measure.dbm(result.delivered_w) - target_dbm
         if abs(error_db) <= POWER_TOLERANCE_DB and residual <= RESIDUAL_LIMIT and abs(result.drift_v) <= DRIFT_LIMIT_V:
             return OperatingPoint(result, amplitude, precharge, runs, True)
@@ -304,6 +310,11 @@ def find_operating_point(simulate, target_dbm, amplitude, precharge, load_ohm, l
             gain = min(max((powers[-1][1] - powers[-2][1]) / (powers[-1][0] - powers[-2][0]), 1.0), 6.0)
         amplitude *= 10 ** (max(min(-error_db / gain, 10.0), -10.0) / 20)
     return OperatingPoint(result, amplitude, precharge, runs, False)
+
+
+def delivered_text(watts):
+    """Delivered power for the log; a store above its level sends power back, which has no dBm."""
+    return f"{measure.dbm(watts):.3f} dBm" if watts > 0 else f"{1e6 * watts:.3f} uW (back to the source)"
 
 
 def initial_amplitude(target_dbm):

@@ -71,3 +71,22 @@ def test_first_run_presettles_without_state():
 
 def test_scaled_state_follows_the_store():
     assert steady.scaled_state({"a": 0.5, "b": -0.2}, 1.0, 1.2) == pytest.approx({"a": 0.6, "b": -0.24})
+
+
+class ReverseFlow(Thevenin):
+    """Delivered power is the drive times the rectifier current, so a store above k*A sends power back."""
+
+    def __call__(self, amplitude, precharge, state, cycles):
+        run = super().__call__(amplitude, precharge, state, cycles)
+        run.delivered_w = self.k * amplitude * (self.k * amplitude - precharge) / self.r_out
+        return run
+
+
+def test_search_from_a_store_that_sends_power_back():
+    model = ReverseFlow()
+    lines = []
+    point = steady.find_operating_point(model, -10.0, 0.5, 2.4, 20e3, log=lines.append)
+    assert model.calls[1][1] == 2.4 and any("back to the source" in line for line in lines)
+    assert point.converged
+    assert abs(10 * math.log10(point.run.delivered_w / 1e-3) + 10) <= 0.1
+    assert point.precharge == pytest.approx(model.operating_point(point.amplitude), rel=0.02)

@@ -4,43 +4,17 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 0 0 0 {name=M1 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 0 0 0 {name=M1 L=4 W=3.36 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 120 -30 0 1 {name=l1 lab=vstore}
 C {lab_pin.sym} 80 0 0 0 {name=l2 lab=vstore}
 C {lab_pin.sym} 120 30 0 1 {name=l3 lab=sense}
 C {lab_pin.sym} 120 0 0 1 {name=l4 lab=vss}
-T {level shift of one thick Vt at a few nA; long so the sense current stays small} 140 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 200 0 0 {name=M2 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 120 170 0 1 {name=l5 lab=sense}
-C {lab_pin.sym} 80 200 0 0 {name=l6 lab=vstore}
-C {lab_pin.sym} 120 230 0 1 {name=l7 lab=pull1}
-C {lab_pin.sym} 120 200 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 200 0 0 {name=M3 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 320 170 0 1 {name=l9 lab=pull1}
-C {lab_pin.sym} 280 200 0 0 {name=l10 lab=vstore}
-C {lab_pin.sym} 320 230 0 1 {name=l11 lab=pull2}
-C {lab_pin.sym} 320 200 0 1 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 200 0 0 {name=M4 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 520 170 0 1 {name=l13 lab=pull2}
-C {lab_pin.sym} 480 200 0 0 {name=l14 lab=vstore}
-C {lab_pin.sym} 520 230 0 1 {name=l15 lab=pull3}
-C {lab_pin.sym} 520 200 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 200 0 0 {name=M5 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 720 170 0 1 {name=l17 lab=pull3}
-C {lab_pin.sym} 680 200 0 0 {name=l18 lab=vstore}
-C {lab_pin.sym} 720 230 0 1 {name=l19 lab=pull4}
-C {lab_pin.sym} 720 200 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 200 0 0 {name=M6 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 920 170 0 1 {name=l21 lab=pull4}
-C {lab_pin.sym} 880 200 0 0 {name=l22 lab=vstore}
-C {lab_pin.sym} 920 230 0 1 {name=l23 lab=pull5}
-C {lab_pin.sym} 920 200 0 1 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 200 0 0 {name=M7 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1120 170 0 1 {name=l25 lab=pull5}
-C {lab_pin.sym} 1080 200 0 0 {name=l26 lab=vstore}
-C {lab_pin.sym} 1120 230 0 1 {name=l27 lab=vss}
-C {lab_pin.sym} 1120 200 0 1 {name=l28 lab=vss}
-T {six 20 um triode devices in series act as a pull-down of about 10 Mohm, the shortest MOS chain that keeps the sense current near 10 nA} 100 260 0 0 0.2 0.2 {}
+T {level shift of one thick Vt; 3.36 um wide so that it charges the shunt gates (about 10 pF) fast enough that a store rising at 1 V/us overshoots the knee by under 0.2 V (ss_cold, 135 uA step)} 140 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 200 0 0 {name=R1 L=125 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 100 170 0 1 {name=l5 lab=sense}
+C {lab_pin.sym} 100 230 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 80 200 0 0 {name=l8 lab=vss}
+T {pull-down of the sense node, 714 kohm (357 squares of 2 kohm): sets the diode current at the knee, so with M1 it puts 140 uA near 1.63 V at tt; a resistor leaves no floating node between series devices} 140 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 450 0 0 {name=M8 L=1 W=600 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 420 0 1 {name=l29 lab=vstore}
 C {lab_pin.sym} 80 450 0 0 {name=l30 lab=sense}

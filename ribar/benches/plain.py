@@ -1,4 +1,11 @@
-"""plain bench: our stage and pair against the plain cross-coupled cell of the same devices."""
+"""plain bench: our stage and pair against the plain cross-coupled cell of the same devices.
+
+Each comparison prints a PCE gain in points only where both searches converged; a search that did
+not converge prints a note and no figure. The row's figure (the pair at -5 dBm, 10 kOhm) fails the
+bench when either of its searches did not converge.
+"""
+
+import sys
 
 from ribar import steady
 
@@ -10,19 +17,31 @@ TOPS = {
 
 
 def main():
+    missing = []
     for target, load, precharge, tag in POINTS:
         for form, (ours, plain) in TOPS.items():
             share = 1.0 if form == "pair" else 0.5
             results = []
             for top in (ours, plain):
-                point, _ = steady.solve(top, target, load, precharge * share, f"{form}_{top.name}_{tag}")
+                label = f"{form}_{top.name}_{tag}"
+                point, _ = steady.solve(top, target, load, precharge * share, label)
+                if not point.converged:
+                    print(f"* {label}: the operating-point search did not converge in {point.runs} runs; no figure")
+                    continue
                 results.append(point)
-                steady.report(f"pce_{form}_{top.name}_{tag}_pct", point.pce_pct)
-                steady.report(f"residual_{form}_{top.name}_{tag}_pct", 100 * point.residual)
+                steady.report(f"pce_{label}_pct", point.pce_pct)
+                steady.report(f"residual_{label}_pct", 100 * point.residual)
+            if len(results) < 2:
+                if form == "pair" and tag == "m5dbm":
+                    missing.append("pce_gain_pts")
+                continue
             gain = results[0].pce_pct - results[1].pce_pct
             steady.report(f"gain_{form}_{tag}_pts", gain)
             if form == "pair" and tag == "m5dbm":
                 steady.report("pce_gain_pts", gain)
+    if missing:
+        print(f"plain bench failed: no converged figure for {', '.join(missing)}", file=sys.stderr)
+        sys.exit(1)
 
 
 if __name__ == "__main__":

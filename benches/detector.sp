@@ -33,26 +33,30 @@ meas tran v_fall find v(vstore) at=t_fall > /dev/null
 let rise_low = v_rise - 0.05
 let rise_high = v_rise + 0.05
 let fall_high = v_fall + 0.05
-let fall_low = v_fall - 0.05
+let fall_low = 0.3
+let slow_end = 240e-6 + (fall_high - fall_low)/500
 set rise_low = "$&rise_low"
 set rise_high = "$&rise_high"
 set fall_high = "$&fall_high"
 set fall_low = "$&fall_low"
+set slow_end = "$&slow_end"
 set pg_coarse = "$&pg_coarse"
 
-* slow ramps, 0.5 mV/us across 100 mV around each crossing
+* slow ramps at 0.5 mV/us, 50 mV either side of the rising crossing and from 50 mV above the
+* falling one down to 0.3 V, since at ss_cold the divider and reference run within a few
+* millivolts of each other there, and pg can stay high until the store itself pulls it down
 alterparam t1=20u
 alterparam v1=$rise_low
 alterparam t2=220u
 alterparam v2=$rise_high
 alterparam t3=240u
 alterparam v3=$fall_high
-alterparam t4=440u
+alterparam t4=$slow_end
 alterparam v4=$fall_low
-alterparam t5=441u
+alterparam t5=2
 alterparam v5=$fall_low
 reset
-tran 0.1u 440u 0 0.5u
+tran 0.1u $slow_end 0 0.5u
 meas tran t_rise when v(pg)=0.4 rise=1 > /dev/null
 meas tran v_rise find v(vstore) at=t_rise > /dev/null
 meas tran t_fall when v(pg)=0.4 fall=1 > /dev/null
@@ -76,19 +80,21 @@ tran 10n 6u 0 10n
 meas tran pg_fast max v(pg) from=0 to=5u > /dev/null
 set pg_fast = "$&pg_fast"
 
-* 1 V/us ramp to 1.8 V, hold at vdd, then fall at 0.2 V/us to 0.5 V
+* 1 V/us ramp to 1.8 V, held there, then held at vdd, then a fall at 0.2 V/us to 0.3 V
+* The 1.8 V hold lets a slow corner's pg rise before the store comes down to vdd, and the
+* run goes on long enough for the slowest ss_cold release seen under mismatch.
 alterparam t1=1.8u
 alterparam v1=1.8
-alterparam t2=4.8u
-alterparam v2=$&hold_level
-alterparam t3=15u
+alterparam t2=5u
+alterparam v2=1.8
+alterparam t3=7u
 alterparam v3=$&hold_level
-alterparam t4=18.5u
-alterparam v4=0.5
-alterparam t5=25u
-alterparam v5=0.5
+alterparam t4=15u
+alterparam v4=$&hold_level
+alterparam t5=19.5u
+alterparam v5=0.3
 reset
-tran 10n 25u 0 10n
+tran 10n 40u 0 10n
 meas tran t_up when v(vstore)=0.8 rise=1 > /dev/null
 meas tran pg_step max v(pg) from=0 to=t_up > /dev/null
 meas tran t_first when v(pg)=0.4 rise=1 > /dev/null

@@ -36,20 +36,75 @@ The off-half gate drive budget is not met
    threshold of about 0.30 V there, so the 100 mV margin of the plan is missed. Meeting it would
    need four gate nodes or stronger attenuation, which costs efficiency at low power.
 
+The stage and the pair do not beat the plain cell
+   The ``plain`` bench at tt (run ``/work/runs/s5``, schematic, operating-point search on every
+   case, residuals below 1%) puts the product's stage and pair behind the plain cross-coupled
+   cell of the same devices at every power it runs:
+
+   ======= =================== ======================== ==================
+   Power   Pair, RIBAR / plain One stage, RIBAR / plain Pair gain (points)
+   ======= =================== ======================== ==================
+   -5 dBm  76.95% / 77.77%     46.45% / 47.39%          -0.82
+   -10 dBm 68.51% / 69.64%     53.52% / 53.96%          -1.13
+   -12 dBm 53.04% / 53.81%     not run                  -0.77
+   ======= =================== ======================== ==================
+
+   The cause has not been isolated by a run. Two suspects are the weak b side, where the
+   auxiliary PMOS cannot hold an NMOS gate node's minimum (see above), and the drive that the
+   coupling capacitor divides away from the main gates. The stretch row ``pce_gain_vs_plain``
+   stays open with its best figure, -0.82 points.
+
 Store search
 ------------
 
 Restarting a run from an operating point kicked the coupling capacitors
    The first search restarted each run from the saved node voltages through ngspice's operating
-   point. With the pins held, that operating point drives a DC current through the match
-   inductors, and each restart kicked the coupled gate nodes by tens of millivolts, so the same
-   2.87 mV drift came back on every run. Fix: each run restarts at the instant the inductor current
-   rises through zero, with the source at that phase and without an operating point (uic).
+   point. With the pins held at an arbitrary instant, that operating point drives a DC current
+   through the match inductors, and each restart kicked the coupled gate nodes by tens of
+   millivolts, so the same 2.87 mV drift came back on every run. A restart at the inductor
+   current's zero crossing without an operating point (uic) removed the kick but left the
+   clamp's and detector's inner nodes at 0 V, and the clamp's sense node then took tens of
+   microseconds to settle (its slow mode) while the store search ran on. Fix: the rectifier's
+   nodes are taken at the instant the pins sit at the source's open-circuit voltage and the
+   source restarts at that phase, so the operating point with those nodes held drives no current
+   through the match, and it sets the clamp, detector and switch to their quasi-static state.
 
 Short secant steps follow noise
    At 100 kOhm a secant over a 2 mV precharge step read mostly run-to-run noise and threw the
    next precharge 0.12 V away. Fix: the slope is updated only over steps of 5 mV or more and
    within a plausible range, and a step is at most 0.15 V.
+
+A store above its level sends power back
+   Started from a store well above its operating level at -12 dBm, the first runs drove current
+   from the store back into the source, so the delivered power was negative. The power loop then
+   rescaled the amplitude from that figure and the log crashed on the logarithm. Fix: the power
+   loop rescales the amplitude only once the store residual is within 10%, delivered power is
+   positive, and the power is more than 1 dB off; negative delivered power is logged as power
+   sent back, and the loop goes on with the store search (``tests/test_search.py``, case of a
+   store that sends power back).
+
+With the store on the clamp the window caught the store swinging through its level
+   With the store on the clamp (``stress`` bench, -5 dBm, en low, tt), each run starts the clamp's
+   sense node at its DC level for the precharge, but within the run the sense node lags the store
+   by a microsecond or more. A run started below the level overshoots by up to 0.17 V and turns
+   back, so the window's mean current could be near zero while the store was still far from its
+   level. The drift gate never passed, and 30 runs ended with a 9.9% residual and -4.75 dBm
+   delivered (run ``/work/runs/s5``, schematic). Carrying the sense node from run to run, moved
+   by the store's change, made it worse: the store moved within each run while the sense node did
+   not, and the shifts ratcheted the sense node to 2.3 V, where the operating point failed
+   (runs ``/work/runs/s6`` and ``/work/runs/s7``). Steering the secant by the store's change over
+   the whole run alone stalled the ``vout`` search at a 2% window residual (run
+   ``/work/runs/s8``). Fix: the sense node starts from the operating point, and the secant steers
+   by the whole run's change while that exceeds 5% of the load current, and by the window
+   otherwise (``tests/test_search.py``, case of a lagging clamp). ``vout`` then converges at tt
+   and ss_cold (run ``/work/runs/s9``).
+
+The en-low stress search still stalls at tt
+   Each restart kicks the coupled gate nodes by up to 80 mV in the first 25 cycles, and with the
+   store on the clamp the store dips by about 28 mV and recovers inside the run. At tt the en-low
+   search then cycles between residuals of 1.7% and 2.5% and never reaches the power loop, so it
+   ends at -4.76 dBm delivered (run ``/work/runs/s9``). The stress figure there comes from 0.24 dB
+   more power than the target, which can only raise it. This stays open, with its own rows.
 
 Detector
 --------
@@ -79,9 +134,39 @@ Slow divider and comparator
    microseconds to settle after the tail turned on, so it was cut to W = 1 um. Dividers of 13 to 21
    elements stopped dividing (57 to 88 mV each), so eight are used.
 
+The inner nodes of the long qualifier and bias stacks swing below vss
+   The qualifier pull-up and the reference bias are each four pfet_01v8_lvt of L = 20 um in
+   series. In the -5 dBm cold start of the ``stress`` bench (store rising at about 1 V/us) the
+   quasi-static channel charge of those long devices, with nothing but junction capacitance on
+   the nodes between them, pulled qual2 to -1.49 V at tt (2.33 V across a 1.8 V device, run
+   ``/work/runs/s5``) and bias3 far enough below vss at ff_hot to put 3.07 V across a device (run
+   ``/work/runs/s8``), both schematic. Fix: a 64 um2 MIM capacitor from each inner node of both
+   stacks to the store. The static thresholds do not see them, but on a fast rise the bias ones
+   hold the reference up, so at ss_cold pg rises only when a 1 V/us ramp reaches about 1.8 V.
+
+The qualifier let go while the comparator held its start-up state
+   With the capacitors above, qb falls later on a rise. On the -12 dBm cold start at tt it fell
+   while the starved second stage was still discharging its start-up level, so pg rose at
+   4.13 us, fell for 70 ns and rose again when the store really crossed the threshold (run
+   ``/work/runs/s10``). Tying the qualifier's capacitors to vss instead let pg reach 0.39 V at a
+   0.4 V store on the coarse ramp at ff_hot (run ``/work/runs/s11``), so that was dropped. Fix: a
+   small lvt NMOS gated by qb holds the second stage low while the qualifier is active, so the
+   comparator starts from "not good" when qb lets go.
+
+The detector bench lost its fast-ramp and release figures at ss_cold
+   The 1 V/us ramp went straight from 1.8 V down to the 1.2 V hold, which sits below the ss_cold
+   rising threshold, so once the bias capacitors above delayed pg it never rose there and the
+   bench gave no figure. The slow falling ramp, 50 mV either side of the coarse crossing, also
+   missed the fall in some ss_cold mismatch samples, where the divider and reference run within
+   a few millivolts of each other and pg stays high until the store itself pulls it below 0.4 V
+   (0.40 V in one sample of 30). Fix: the ramp holds 1.8 V for 3.2 us before the vdd hold, the
+   falling slow ramp runs on down to 0.3 V, and the release run lasts 40 us.
+
 Release delay
-   pg releases 1.1 us after the store crosses the falling threshold at tt, against the 0.5 us
-   budget, because the comparator tail and sink currents are small. This stays open.
+   pg releases 2.5 us after the store crosses the falling threshold at tt (2.2 us at ss_cold and
+   1.5 us at ff_hot, detector bench, run ``/work/runs/s12``, schematic), against the 0.5 us budget,
+   because the comparator tail and sink currents are small. The 1.1 us figure of the first bench
+   came from a run that held the store at vdd for a shorter time. This stays open.
 
 Bench parameters
    signoff defines vdd before the deck, so ``alterparam`` on a parameter set from {vdd} failed
@@ -122,8 +207,28 @@ A body on the sense node latches
 
 The sense node is slow
    About 10 pF of shunt gate on a pull-down of megaohms makes the clamp late on a fast store
-   ramp. With a 140 uA step the store overshoots to 2.26 V at tt in a hand deck, over the 1.95 V
-   device limit. This stays open and is judged by the stress bench.
+   ramp. With an ideal 135 uA step into 100 pF and a 0.42 um level shifter, the store overshot to
+   2.26 V at tt, 2.39 V at ss_cold and 2.12 V at ff_hot in a hand deck, over the 1.95 V device
+   limit. Fix: the level shifter was widened to W = 3.36 um (L = 4 um), so it charges the shunt
+   gate eight times faster; the same hand deck then peaks at 1.81, 1.90 and 1.69 V. The
+   ``stress`` bench judges the whole circuit.
+
+A series chain of long pull-down devices lets its inner nodes float up
+   The sense node's pull-down was six nfet_g5v0d10v5 devices of L = 20 um in series, since the
+   kit's continuous thick-oxide model stops at L = 20.2 um. In the -5 dBm fast cold start of the
+   ``stress`` bench at tt the inner nodes of the chain, coupled to the store and carrying
+   picoamperes, rose to 5.53 V against vss at about 1 us, over the device limit. Fix: the chain
+   is one res_xhigh_po_0p35 resistor of L = 125 um (about 714 kOhm), which has no floating inner
+   node. Clamp bench (``signoff sim ... clamp``, schematic): 1.632, 1.727 and 1.505 V at 140 uA
+   (tt, ss_cold, ff_hot); leakage 534 nA at 1.25 V (tt), 1159 nA at 1.45 V (ss_cold), 742 nA at
+   1.10 V (ff_hot).
+
+The clamp leaks over its budget near the ss_cold threshold
+   The leakage allowed is 10% of the -12 dBm current at each corner's highest rising threshold
+   plus three sigma. At ss_cold the rising threshold is 1.480 V, and the clamp leaks about 1.2 uA
+   at 1.45 V and 6.0 uA at 1.55 V (same clamp run), so near 1.53 V it takes about 4 uA, a little
+   over the budget. The real cost shows in ``coldstart_corners`` at ss_cold; the high ss_cold
+   threshold is the first cause (see the detector).
 
 Load switch
 -----------

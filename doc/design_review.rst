@@ -48,7 +48,9 @@ First review
      - Operating-point search by secant over the precharge inside the power loop, residual
        printed, bench fails above 1%.
      - ``tests/test_search.py`` (known-answer search cases) and the project rows
-       ``*_search_residual``; the two-precharge run is listed in the design notes.
+       ``*_search_residual``. Two-precharge record: the ``vout`` search at tt started from a
+       1.2 V and from a 0.6 V store ends at 1.50405 V and 1.50414 V (runs ``vout_tt`` and
+       ``vout_r4`` of ``/work/runs/s9``, schematic).
    * - R5
      - A slow comparator adds false hysteresis on a fast ramp, and closing the load drains the
        hysteresis faster than pg can release.

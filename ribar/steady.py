@@ -1,8 +1,8 @@
 """Steady-state runs at a delivered power: the operating-point search of the PCE benches.
 
 Each run precharges the store (and every inner node, from the previous run), settles for 200 RF
-cycles and averages over the next 100. The store precharge is moved by secant until the window's
-mean net store current is within 1% of the load current, and the source amplitude is rescaled in
+cycles and averages over the next 100. The store precharge is moved by secant on the store's
+change over each run until the window's mean net store current is within 1% of the load current, and the source amplitude is rescaled in
 the same loop until the delivered power is within 0.1 dB of the target. The rectifier's
 cycle-averaged levels must move by less than 1 mV over the window.
 
@@ -11,7 +11,7 @@ new precharge. They are taken in the last cycle at the instant the pins sit at t
 open-circuit voltage, and the source restarts at that phase. ngspice's operating point with those
 nodes held then puts the pins where they were, with no DC current through the match, and it sets
 the clamp, detector and switch to their quasi-static state at the precharge. That matters because
-the clamp's sense node settles over tens of microseconds. Restarting without an operating point
+the clamp's sense node, left to itself, lags the store by microseconds. Restarting without an operating point
 (uic) instead leaves the devices' inner nodes at 0 V, which can stall the first step.
 """
 
@@ -42,6 +42,7 @@ COARSE_RESIDUAL = 0.1  # beyond this the delivered power says little: find the s
 PHASE = "@phase"
 PRECHARGE_FLOOR = 0.02
 SECANT_MIN_STEP_V = 5e-3
+SWING_SHARE = 0.05  # a whole-run store move above this share of the load current steers the secant
 MAX_STEP_V = 0.15
 MAX_RUNS = 30
 
@@ -79,6 +80,7 @@ class Run:
     state: dict
     plot: dict
     window: tuple
+    run_net_current_a: float = None  # the store's change over the whole run, as a mean current
 
 
 @dataclasses.dataclass
@@ -229,7 +231,8 @@ class Simulator:
                    load_power_w=load_power,
                    store_power_w=measure.store_power(t, vstore, capacitance, start, stop, PERIOD),
                    drift_v=drift, drift_node=drift_node, vstore_v=measure.value_at(t, vstore, stop),
-                   state=state, plot=plot, window=(start, stop))
+                   state=state, plot=plot, window=(start, stop),
+                   run_net_current_a=measure.net_store_current(t, vstore, capacitance, 0.0, stop, PERIOD))
 
 
 def restart_state(plot, t, phase, prefixes):
@@ -253,7 +256,7 @@ def scaled_state(state, old, new):
 
 
 def find_operating_point(simulate, target_dbm, amplitude, precharge, load_ohm, log=print,
-                         presettle=PRESETTLE_CYCLES, max_runs=MAX_RUNS):
+                         presettle=PRESETTLE_CYCLES, max_runs=MAX_RUNS, swing_share=SWING_SHARE):
     """Secant on the precharge inside a power loop; simulate(amplitude, precharge, state, cycles) -> Run.
 
     The inner loop finds the store's operating point at one amplitude. The outer loop then moves
@@ -287,13 +290,19 @@ def find_operating_point(simulate, target_dbm, amplitude, precharge, load_ohm, l
                 # only the inner levels are still moving: run on from where the last run ended
                 precharge = state.get("vstore", precharge)
                 continue
+            # Where the store moved far over the whole run, the secant steers by that move. The
+            # window's current alone misleads where the clamp conducts: its sense node lags the
+            # store, so the store swings through its level and the window can catch it passing by.
+            steer = result.net_current_a
+            if result.run_net_current_a is not None and abs(result.run_net_current_a) > swing_share * abs(result.load_current_a):
+                steer = result.run_net_current_a
             if previous and abs(precharge - previous[0]) >= SECANT_MIN_STEP_V:
-                found = (result.net_current_a - previous[1]) / (precharge - previous[0])
+                found = (steer - previous[1]) / (precharge - previous[0])
                 # a secant over a short step is mostly run-to-run noise; keep the old slope then
                 if default_slope * 1000 <= found <= default_slope / 10:
                     slope = found
-            previous = (precharge, result.net_current_a)
-            step = max(min(-result.net_current_a / slope, MAX_STEP_V), -MAX_STEP_V)
+            previous = (precharge, steer)
+            step = max(min(-steer / slope, MAX_STEP_V), -MAX_STEP_V)
             if precharge <= PRECHARGE_FLOOR and step < 0:
                 break  # no operating point above the floor at this drive
             precharge = max(precharge + step, PRECHARGE_FLOOR)
@@ -322,12 +331,13 @@ def initial_amplitude(target_dbm):
     return math.sqrt(200 * 10 ** ((target_dbm + 3 - 30) / 10))
 
 
-def solve(top, target_dbm, load_ohm, precharge, label, log=None):
+def solve(top, target_dbm, load_ohm, precharge, label, log=None, swing_share=SWING_SHARE):
     files = signoff_files()
     folder = files["SIGNOFF_DIR"] / label
     simulator = Simulator(top, load_ohm, folder, files["SIGNOFF_HEADER"], files["SIGNOFF_NETLIST"])
     log = log or (lambda line: print(f"{label}: {line}", file=sys.stderr))
-    return find_operating_point(simulator.run, target_dbm, initial_amplitude(target_dbm), precharge, load_ohm, log), simulator
+    return find_operating_point(simulator.run, target_dbm, initial_amplitude(target_dbm), precharge, load_ohm, log,
+                                swing_share=swing_share), simulator
 
 
 def report(name, value, unit_scale=1.0):

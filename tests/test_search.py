@@ -90,3 +90,21 @@ def test_search_from_a_store_that_sends_power_back():
     assert point.converged
     assert abs(10 * math.log10(point.run.delivered_w / 1e-3) + 10) <= 0.1
     assert point.precharge == pytest.approx(model.operating_point(point.amplitude), rel=0.02)
+
+
+class LaggingClamp(Thevenin):
+    """The window sees the store swung past its level, so its current has the wrong sign."""
+
+    def __call__(self, amplitude, precharge, state, cycles):
+        run = super().__call__(amplitude, precharge, state, cycles)
+        run.run_net_current_a = run.net_current_a
+        run.net_current_a = -0.6 * run.net_current_a
+        return run
+
+
+def test_search_steers_by_the_whole_run():
+    model = LaggingClamp()
+    point = steady.find_operating_point(model, -10.0, 0.5, 0.3, 20e3, log=lambda line: None)
+    assert point.converged
+    assert point.precharge == pytest.approx(model.operating_point(point.amplitude), rel=0.02)
+

@@ -11,6 +11,14 @@ NMOS_PINS = {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)}
 PMOS_PINS = {"s": (20, -30), "g": (-20, 0), "d": (20, 30), "b": (20, 0)}
 
 
+def inner_caps(caps, size, nodes, prefix, other):
+    """An inner node of a long-device stack has no capacitance of its own to hold it, so on a fast
+    store rise the quasi-static channel charge pulls it far below vss."""
+    for i, node in enumerate(nodes):
+        caps.append(dict(name=f"{prefix}{i + 1}", side=size["cinner"], c0=other, c1=node,
+                         note="holds the stack's inner node on fast rises"))
+
+
 def build(size):
     devices = []
     caps = []
@@ -24,6 +32,8 @@ def build(size):
     for i in range(nbias):
         mos(f"MB{i + 1}", "pfet_01v8_lvt", 0.42, size["lbias"], bias[i + 1], "vss", bias[i],
             "vstore", "long gate-grounded bias, no start-up loop")
+    # to the store, so the reference leads on fast rises
+    inner_caps(caps, size, bias[1:-1], "CB", "vstore")
     mos("MR1", size["refmodel"], size["wref"], size["lref"], "vref", "vref", "vmid", "vss",
         "reference diode, sets the threshold")
     mos("MR2", size["refmodel"], size["wref"], size["lref"], "vmid", "vmid", "vss", "vss",
@@ -78,8 +88,13 @@ def build(size):
     for i in range(nq):
         mos(f"MQP{i + 1}", "pfet_01v8_lvt", 0.42, size["lbias"], qual[i + 1], "vss", qual[i],
             "vstore", "weak pull-up")
+    inner_caps(caps, size, qual[1:-1], "CQI", "vstore")
     mos("MQN", "nfet_01v8", size["wqual"], size["lqual"], "qb", "vqual", "vss", "vss",
         "trips well below the threshold")
+    # The starved second stage keeps its start-up state for a while, so the qualifier holds it
+    # low until it lets go; otherwise pg can rise on that stale state as qb falls.
+    mos("MQR", "nfet_01v8_lvt", 0.42, size["llogic"], "gain", "qb", "vss", "vss",
+        "resets the second stage while qb is high")
 
     # output nor and switch drive
     mos("MO1P", "pfet_01v8_lvt", size["wop"], ll, "nor", "sch", "vstore", "vstore", "output nor")

@@ -72,17 +72,23 @@ def main():
     devices = ip_devices(files["SIGNOFF_NETLIST"])
     cases = {}
 
-    point, _ = steady.solve(steady.ribar_top(en_high=False), -5.0, None, 1.7, "stress_en_low")
+    # the store sits on the clamp here, whose lag makes the window a poor guide at any distance
+    point, _ = steady.solve(steady.ribar_top(en_high=False), -5.0, None, 1.7, "stress_en_low", swing_share=0.0)
     cases["en_low"] = stress(point.run.plot, devices)
     steady.report("pdel_en_low_dbm", measure.dbm(point.run.delivered_w))
     steady.report("residual_en_low_pct", 100 * point.residual)
+    residuals = [100 * point.residual]
     steady.report("vstore_en_low_v", point.run.vstore_v)
 
-    point, _ = steady.solve(steady.ribar_top(en_high=True, load_node="vload"), -5.0, 47e3, 1.6, "stress_en_high")
+    point, _ = steady.solve(steady.ribar_top(en_high=True, load_node="vload"), -5.0, 47e3, 1.6, "stress_en_high",
+                            swing_share=0.0)
     cases["en_high"] = stress(point.run.plot, devices)
     steady.report("pdel_en_high_dbm", measure.dbm(point.run.delivered_w))
     steady.report("residual_en_high_pct", 100 * point.residual)
+    residuals.append(100 * point.residual)
     steady.report("vstore_en_high_v", point.run.vstore_v)
+
+    steady.report("residual_pct", max(residuals))
 
     plot, found = run_coldstart(files, -5.0)
     cases["coldstart"] = stress(plot, devices)

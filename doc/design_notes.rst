@@ -99,12 +99,16 @@ With the store on the clamp the window caught the store swinging through its lev
    otherwise (``tests/test_search.py``, case of a lagging clamp). ``vout`` then converges at tt
    and ss_cold (run ``/work/runs/s9``).
 
-The en-low stress search still stalls at tt
+The stress searches need different steering
    Each restart kicks the coupled gate nodes by up to 80 mV in the first 25 cycles, and with the
-   store on the clamp the store dips by about 28 mV and recovers inside the run. At tt the en-low
-   search then cycles between residuals of 1.7% and 2.5% and never reaches the power loop, so it
-   ends at -4.76 dBm delivered (run ``/work/runs/s9``). The stress figure there comes from 0.24 dB
-   more power than the target, which can only raise it. This stays open, with its own rows.
+   store on the clamp the store dips by about 28 mV and recovers inside the run. With the hybrid
+   steering above, the en-low search at tt then cycled between residuals of 1.7% and 2.5% and
+   never reached the power loop (-4.76 dBm delivered, run ``/work/runs/s9``), while steering by
+   the whole run alone left the en-high search at ss_cold on a 1.05% residual (run
+   ``/work/runs/s12``). Fix: the en-low case, where the store sits on the clamp, steers by the
+   whole run at any distance, and the en-high case uses the hybrid. Every stress search then
+   converges at the three corners, with residuals of 0.07% to 0.77% and the delivered power
+   within 0.1 dB (run ``/work/runs/s13``, schematic).
 
 Detector
 --------
@@ -165,8 +169,9 @@ The detector bench lost its fast-ramp and release figures at ss_cold
 Release delay
    pg releases 2.5 us after the store crosses the falling threshold at tt (2.2 us at ss_cold and
    1.5 us at ff_hot, detector bench, run ``/work/runs/s12``, schematic), against the 0.5 us budget,
-   because the comparator tail and sink currents are small. The 1.1 us figure of the first bench
-   came from a run that held the store at vdd for a shorter time. This stays open.
+   because the comparator tail and sink currents are small. The first bench gave 1.1 us at tt.
+   The figure moved with the bench's longer 1.8 V hold and the detector changes above, and their
+   shares were not separated. This stays open.
 
 Bench parameters
    signoff defines vdd before the deck, so ``alterparam`` on a parameter set from {vdd} failed

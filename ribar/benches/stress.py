@@ -80,8 +80,7 @@ def main():
     residuals = [100 * point.residual]
     steady.report("vstore_en_low_v", point.run.vstore_v)
 
-    point, _ = steady.solve(steady.ribar_top(en_high=True, load_node="vload"), -5.0, 47e3, 1.6, "stress_en_high",
-                            swing_share=0.0)
+    point, _ = steady.solve(steady.ribar_top(en_high=True, load_node="vload"), -5.0, 47e3, 1.6, "stress_en_high")
     cases["en_high"] = stress(point.run.plot, devices)
     steady.report("pdel_en_high_dbm", measure.dbm(point.run.delivered_w))
     steady.report("residual_en_high_pct", 100 * point.residual)

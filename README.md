@@ -55,6 +55,9 @@ figures of the run. Its plot shows the store, pg and the load rail.
 
 ![Cold start at tt](doc/coldstart_tt.png)
 
+The plot above is from `make coldstart` on the schematic netlists at tt: pg rises at 4.43 us, with
+the store at 1.355 V, and the rail follows within 3 ns.
+
 While designing, one bench at one corner runs with `make sim BENCH=pce CORNER=ss_cold`.
 
 ## Sign-off

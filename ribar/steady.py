@@ -1,18 +1,19 @@
 """Steady-state runs at a delivered power: the operating-point search of the PCE benches.
 
 Each run precharges the store (and every inner node, from the previous run), settles for 200 RF
-cycles and averages over the next 100. The store precharge is moved by secant on the store's
-change over each run until the window's mean net store current is within 1% of the load current, and the source amplitude is rescaled in
-the same loop until the delivered power is within 0.1 dB of the target. The rectifier's
-cycle-averaged levels must move by less than 1 mV over the window.
+cycles and averages over the next 100. The store precharge is moved by secant until the window's
+mean net store current is within 1% of the load current, and the source amplitude is rescaled in
+the same loop until the delivered power is within 0.1 dB of the target. The secant steers by the
+window's current, or by the store's change over the whole run where that is large. The
+rectifier's cycle-averaged levels must move by less than 1 mV over the window.
 
 A run restarts from the rectifier's node voltages at the end of the previous one, scaled to the
 new precharge. They are taken in the last cycle at the instant the pins sit at the source's
 open-circuit voltage, and the source restarts at that phase. ngspice's operating point with those
 nodes held then puts the pins where they were, with no DC current through the match, and it sets
 the clamp, detector and switch to their quasi-static state at the precharge. That matters because
-the clamp's sense node, left to itself, lags the store by microseconds. Restarting without an operating point
-(uic) instead leaves the devices' inner nodes at 0 V, which can stall the first step.
+the clamp's sense node, left to itself, lags the store by microseconds. Restarting without an
+operating point (uic) instead leaves the devices' inner nodes at 0 V, which can stall the first step.
 """
 
 import dataclasses

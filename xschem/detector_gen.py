@@ -11,14 +11,6 @@ NMOS_PINS = {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)}
 PMOS_PINS = {"s": (20, -30), "g": (-20, 0), "d": (20, 30), "b": (20, 0)}
 
 
-def inner_caps(caps, size, nodes, prefix, other):
-    """An inner node of a long-device stack has no capacitance of its own to hold it, so on a fast
-    store rise the quasi-static channel charge pulls it far below vss."""
-    for i, node in enumerate(nodes):
-        caps.append(dict(name=f"{prefix}{i + 1}", side=size["cinner"], c0=other, c1=node,
-                         note="holds the stack's inner node on fast rises"))
-
-
 def build(size):
     devices = []
     caps = []
@@ -26,14 +18,20 @@ def build(size):
     def mos(name, model, w, l, d, g, s, b, note):
         devices.append(dict(name=name, model=model, w=w, l=l, d=d, g=g, s=s, b=b, note=note))
 
-    # reference
-    nbias = size["nbias"]
-    bias = ["vstore"] + [f"bias{i}" for i in range(1, nbias)] + ["vref"]
-    for i in range(nbias):
-        mos(f"MB{i + 1}", "pfet_01v8_lvt", 0.42, size["lbias"], bias[i + 1], "vss", bias[i],
-            "vstore", "long gate-grounded bias, no start-up loop")
-    # to the store, so the reference leads on fast rises
-    inner_caps(caps, size, bias[1:-1], "CB", "vstore")
+    def long_stack(count, device, inner, end, cap, note):
+        """Gate-grounded lvt PMOS in series from the store to `end`, with a cap to the store on
+        each inner node: with only junction capacitance there, the quasi-static channel charge
+        pulls an inner node far below vss on a fast store rise."""
+        nodes = ["vstore"] + [f"{inner}{i}" for i in range(1, count)] + [end]
+        for i in range(count):
+            mos(f"{device}{i + 1}", "pfet_01v8_lvt", 0.42, size["lbias"], nodes[i + 1], "vss", nodes[i],
+                "vstore", note)
+        for i, node in enumerate(nodes[1:-1]):
+            caps.append(dict(name=f"{cap}{i + 1}", side=size["cinner"], c0="vstore", c1=node,
+                             note="holds the stack's inner node on fast rises"))
+
+    # reference, whose bias caps also let it lead on fast rises
+    long_stack(size["nbias"], "MB", "bias", "vref", "CB", "long gate-grounded bias, no start-up loop")
     mos("MR1", size["refmodel"], size["wref"], size["lref"], "vref", "vref", "vmid", "vss",
         "reference diode, sets the threshold")
     mos("MR2", size["refmodel"], size["wref"], size["lref"], "vmid", "vmid", "vss", "vss",
@@ -83,12 +81,7 @@ def build(size):
     mos("MSNF", "nfet_01v8_lvt", 0.42, ll, "vstore", "sch", "schn", "vss", "weak feedback")
 
     # start-up qualifier
-    nq = size["nqual"]
-    qual = ["vstore"] + [f"qual{i}" for i in range(1, nq)] + ["qb"]
-    for i in range(nq):
-        mos(f"MQP{i + 1}", "pfet_01v8_lvt", 0.42, size["lbias"], qual[i + 1], "vss", qual[i],
-            "vstore", "weak pull-up")
-    inner_caps(caps, size, qual[1:-1], "CQI", "vstore")
+    long_stack(size["nqual"], "MQP", "qual", "qb", "CQI", "weak pull-up")
     mos("MQN", "nfet_01v8", size["wqual"], size["lqual"], "qb", "vqual", "vss", "vss",
         "trips well below the threshold")
     # The starved second stage keeps its start-up state for a while, so the qualifier holds it

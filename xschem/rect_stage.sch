@@ -11,19 +11,19 @@ C {iopin.sym} -400 -240 0 0 {name=p4 lab=vhi}
 C {iopin.sym} -400 -220 0 0 {name=p5 lab=vss}
 T {RF coupling} -400 -160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -60 0 0 {name=C1 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
-C {lab_pin.sym} -300 -90 0 0 {name=l1 lab=rfp}
-C {lab_pin.sym} -300 -30 0 0 {name=l2 lab=a}
+C {lab_pin.sym} -300 -90 0 0 {name=l1 lab=a}
+C {lab_pin.sym} -300 -30 0 0 {name=l2 lab=rfp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -60 0 0 {name=C2 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
-C {lab_pin.sym} -200 -90 0 0 {name=l3 lab=rfn}
-C {lab_pin.sym} -200 -30 0 0 {name=l4 lab=b}
+C {lab_pin.sym} -200 -90 0 0 {name=l3 lab=b}
+C {lab_pin.sym} -200 -30 0 0 {name=l4 lab=rfn}
 T {1 pF, as in the reference cell} -360 0 0 0 0.2 0.2 {}
 T {Gate coupling} -400 100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 200 0 0 {name=C3 model=cap_mim_m3_1 W=5.7 L=5.7 MF=1 spiceprefix=X}
-C {lab_pin.sym} -300 170 0 0 {name=l5 lab=rfn}
-C {lab_pin.sym} -300 230 0 0 {name=l6 lab=gna}
+C {lab_pin.sym} -300 170 0 0 {name=l5 lab=gna}
+C {lab_pin.sym} -300 230 0 0 {name=l6 lab=rfn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -200 200 0 0 {name=C4 model=cap_mim_m3_1 W=5.7 L=5.7 MF=1 spiceprefix=X}
-C {lab_pin.sym} -200 170 0 0 {name=l7 lab=rfp}
-C {lab_pin.sym} -200 230 0 0 {name=l8 lab=gnb}
+C {lab_pin.sym} -200 170 0 0 {name=l7 lab=gnb}
+C {lab_pin.sym} -200 230 0 0 {name=l8 lab=rfp}
 T {70 fF: about 0.7 of the swing reaches the NMOS gates} -400 260 0 0 0.2 0.2 {}
 T {Main devices} 0 -160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 0 0 0 {name=M1 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}

@@ -6,12 +6,25 @@ LEAVES := rect_stage clamp detector load_switch
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/ribar.toml
 PYTHON ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists test coldstart signoff sim clean
+.PHONY: all netlists layout test coldstart signoff sim clean
 
-all: netlists
+all: netlists layout
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/xschem/rectifier.spice
+
+# drawn cells, headless; the script runs Magic's DRC and fails on any error
+layout: build/layout/rectifier.gds
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@:.gds=.log) 2>&1 || { tail -20 $(@:.gds=.log); rm -f $@; exit 1; }
+	@grep 'DRC errors' $(@:.gds=.log)
+
+# LVS schematic of the drawn rectifier: the stage netlist and the two-stage level above it
+build/xschem/rectifier.spice: build/xschem/rect_stage.spice spice/rectifier.sp
+	cat $^ > $@
 
 # xschem needs its user folder even when headless, and a memory undo when several start at once
 build/xschem/%.spice: xschem/%.sch

@@ -63,17 +63,3 @@ C {lab_pin.sym} 380 250 0 0 {name=l30 lab=b}
 C {lab_pin.sym} 420 280 0 1 {name=l31 lab=gnb}
 C {lab_pin.sym} 420 250 0 1 {name=l32 lab=vhi}
 T {refreshes gnb toward vhi at the rfp peak} 440 270 0 0 0.2 0.2 {}
-T {Wire estimates} 700 -160 0 0 0.3 0.3 {}
-C {devices/capa.sym} 750 -60 0 0 {name=Cw1 m=1 value=5f}
-C {lab_pin.sym} 750 -90 0 1 {name=l33 lab=a}
-C {lab_pin.sym} 750 -30 0 1 {name=l34 lab=vss}
-C {devices/capa.sym} 850 -60 0 0 {name=Cw2 m=1 value=5f}
-C {lab_pin.sym} 850 -90 0 1 {name=l35 lab=b}
-C {lab_pin.sym} 850 -30 0 1 {name=l36 lab=vss}
-C {devices/capa.sym} 750 100 0 0 {name=Cw3 m=1 value=2f}
-C {lab_pin.sym} 750 70 0 1 {name=l37 lab=gna}
-C {lab_pin.sym} 750 130 0 1 {name=l38 lab=vss}
-C {devices/capa.sym} 850 100 0 0 {name=Cw4 m=1 value=2f}
-C {lab_pin.sym} 850 70 0 1 {name=l39 lab=gnb}
-C {lab_pin.sym} 850 130 0 1 {name=l40 lab=vss}
-T {wire estimates, not kit devices} 700 160 0 0 0.2 0.2 {}

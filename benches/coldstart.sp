@@ -1,11 +1,9 @@
 RIBAR cold start from an empty store at -12 dBm available
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../build/xschem/rect_stage.spice
 .include ../build/xschem/clamp.spice
 .include ../build/xschem/detector.spice
 .include ../build/xschem/load_switch.spice
 .include ../spice/store.sp
-.include ../spice/rectifier.sp
 .include ../spice/ribar.sp
 .include fixtures/rf_drive.sp
 .include fixtures/match_values.sp
@@ -20,9 +18,13 @@ xdut rf_p rf_n vstore pg en vload 0 ribar
 ren en vstore 100k
 rrail vload 0 100k
 
+* a second clamp on its own forced node, for the knee at this corner; it idles at 0 V in the transient
+vknee knee 0 0
+xknee knee 0 clamp
+
 .control
 set num_threads=1
-save v(vstore) v(pg) v(vload)
+save v(vstore) v(pg) v(vload) v(knee) i(vknee)
 * stop 2 us after pg rises, with a hard stop at 33 us
 stop when v(pg) > 0.7
 tran 20p 33u 0 20p uic
@@ -42,6 +44,7 @@ meas tran t_pg when pg_margin=0.02 rise=1
 meas tran vstore_first_pg_v find v(vstore) when pg_margin=0.02 rise=1
 meas tran t_rail when rail_margin=0 rise=1 from=$&t_pg
 meas tran vstore_min_v min v(vstore) from=$&t_pg
+meas tran vload_min_v min v(vload)
 let t_pg_us = t_pg*1e6
 let t_rail_us = t_rail*1e6
 print t_pg_us t_rail_us
@@ -51,5 +54,13 @@ if t_pg2 > 0
   let pg_period_us = (t_pg2 - t_pg)*1e6
   print pg_period_us
 end
+
+* clamp knee (2 uA) against the store level at the first pg rise
+set first_pg = "$&vstore_first_pg_v"
+dc vknee 0.8 2.0 0.002
+let iknee = -i(vknee)
+meas dc knee_v find v(knee) when iknee=2e-6
+let clamp_headroom_mv = 1000*(knee_v - $first_pg)
+print clamp_headroom_mv
 .endc
 .end

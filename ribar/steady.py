@@ -46,6 +46,7 @@ SECANT_MIN_STEP_V = 5e-3
 SWING_SHARE = 0.05  # a whole-run store move above this share of the load current steers the secant
 MAX_STEP_V = 0.15
 MAX_RUNS = 30
+MAIN_SHARE = 0.1  # main rectifier devices against the auxiliary ones, by width
 
 # L-match fixture values, designed at tt for the cold-start point
 MATCH_LS = "lmatch_ls"
@@ -117,13 +118,13 @@ def ribar_top(en_high=False, load_node="vstore"):
     lines = ["xdut rf_p rf_n vstore pg en vload 0 ribar", "ren en " + ("vstore" if en_high else "0") + " 100k"]
     if load_node != "vload":
         lines.append("rrail vload 0 1meg")
-    return Top("ribar", ["spice/store.sp", "spice/rectifier.sp", "spice/ribar.sp"], lines,
+    return Top("ribar", ["spice/store.sp", "spice/ribar.sp"], lines,
                ("xdut.xrect.", "xdut.xclamp."), ("xdut.xrect.",), load_node)
 
 
 def rectifier_top(cell):
-    """A bare rectifier (ours or the plain reference) on the 100 pF store."""
-    return Top(cell, ["spice/store.sp", "spice/rectifier.sp", "benches/fixtures/plain_stage.sp"],
+    """A bare rectifier (our extracted cell or the plain reference) on the 100 pF store."""
+    return Top(cell, ["spice/store.sp", "benches/fixtures/plain_stage.sp"],
                [f"xdut rf_p rf_n vstore 0 {cell}", "xstore vstore 0 store"], ("xdut.",), ("xdut.",))
 
 
@@ -348,19 +349,22 @@ def report(name, value, unit_scale=1.0):
 def off_half_vgs(plot, devices, window):
     """Largest off-half |Vgs| of the main devices of the rectifier.
 
-    The main devices are the four widest MOSFETs of each stage, with their sources on the rails.
+    The main devices, with their sources on the rails, are every MOSFET at least a tenth as wide
+    as the widest. That holds for the schematic (W 20 and 40 um against 0.42 um) and for the
+    extracted cell, where each 5 um finger is a device of its own and may list its source first.
     An NMOS is in its off half while its drain is above its source, a PMOS while its drain is
     below; the figure is the gate's drive towards conduction then.
     """
     t = rawfile.vector(plot, "time")
     inside = (t >= window[0]) & (t <= window[1])
     worst, where = -math.inf, ""
-    stages = {}
-    for name, device in devices.items():
-        stages.setdefault(name.rsplit(".", 1)[0], []).append((device[2], name))
-    main = {name for members in stages.values() for _, name in sorted(members, reverse=True)[:4]}
+    widest = max((device[2] for device in devices.values()), default=0.0)
+    main = {name for name, device in devices.items() if device[2] >= MAIN_SHARE * widest}
     for name in sorted(main):
-        model, (drain, gate, source, _), _ = devices[name]
+        model, (drain, gate, source, body), _ = devices[name]
+        if drain == body != source:
+            # extraction lists a finger's terminals in either order; the source is on the body's rail
+            drain, source = source, drain
         voltage = {node: (np.zeros_like(t) if node == "0" else rawfile.vector(plot, node)) for node in (drain, gate, source)}
         if "nfet" in model:
             off = inside & (voltage[drain] > voltage[source])
@@ -376,9 +380,12 @@ def off_half_vgs(plot, devices, window):
 
 
 def rectifier_devices(cells_path, instance="xdut.xrect", top_nodes=("rf_p", "rf_n", "vstore", "0")):
-    """{device: (model, [d, g, s, b], total width)} of the MOSFETs of the rectifier under the bench's top instance."""
-    texts = [Path(cells_path).read_text(), (ROOT / "spice/rectifier.sp").read_text()]
-    flat = netlist.flatten(netlist.subcircuits(*texts), instance, "rectifier", list(top_nodes))
+    """{device: (model, [d, g, s, b], width)} of the MOSFETs of the rectifier under the bench's top instance.
+
+    The rectifier comes from the bench's netlist, flat once extracted; an inner node of a flat cell
+    is then xdut.xrect.x1_a in place of xdut.xrect.x1.a.
+    """
+    flat = netlist.flatten(netlist.subcircuits(Path(cells_path).read_text()), instance, "rectifier", list(top_nodes))
     return {name: device for name, device in flat.items() if "fet" in device[0]}
 
 

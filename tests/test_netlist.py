@@ -50,3 +50,22 @@ def test_garbled_width_fails():
     circuits = netlist.subcircuits(".subckt bad a b\nXM1 a b a a sky130_fd_pr__nfet_01v8 W=wide L=0.15\n.ends\n")
     with pytest.raises(netlist.NetlistError):
         netlist.flatten(circuits, "x", "bad", ["p", "q"])
+
+
+EXTRACTED = """
+* rectifier, extracted by Magic
+.subckt rectifier rf_p rf_n vstore vss
+X0 x1_b x1_gnb vss vss sky130_fd_pr__nfet_01v8_lvt ad=0.825 pd=5.33 as=1.55 ps=10.62 w=5 l=0.15
+X5 x1_b rf_n sky130_fd_pr__cap_mim_m3_1 l=22.2 w=22.2
+X12 x1_gnb x1_b mid mid sky130_fd_pr__pfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=0.15
+Cw0 mid rf_n 1.2475e-15
+.ends rectifier
+"""
+
+
+def test_flat_extracted_cell_keeps_flattened_names():
+    devices = netlist.flatten(netlist.subcircuits(EXTRACTED), "xdut.xrect", "rectifier", ["rf_p", "rf_n", "vstore", "0"])
+    assert devices["xdut.xrect.x0"] == ("sky130_fd_pr__nfet_01v8_lvt", ["xdut.xrect.x1_b", "xdut.xrect.x1_gnb", "0", "0"], 5.0)
+    assert devices["xdut.xrect.x5"][1] == ["xdut.xrect.x1_b", "rf_n"]
+    assert devices["xdut.xrect.x12"][2] == 0.42
+    assert len(devices) == 3

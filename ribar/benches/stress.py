@@ -17,7 +17,7 @@ COLDSTART = steady.ROOT / "benches/coldstart.sp"
 
 def ip_devices(cells_path):
     texts = [Path(cells_path).read_text()] + [(steady.ROOT / path).read_text()
-                                              for path in ("spice/store.sp", "spice/rectifier.sp", "spice/ribar.sp")]
+                                              for path in ("spice/store.sp", "spice/ribar.sp")]
     flat = netlist.flatten(netlist.subcircuits(*texts), "xdut", "ribar", ["rf_p", "rf_n", "vstore", "pg", "en", "vload", "0"])
     return {name: nodes for name, (_, nodes, _) in flat.items()}
 

@@ -138,7 +138,8 @@ proc stage {index} {
     rect metal1 0.865 [expr {$yp - 1.15}] 1.095 [expr {$yp - 0.1}]
     rect metal1 1.055 [expr {$yp + 0.25}] 1.345 [expr {$yp + 0.65}]
 
-    # top plates down to the drive and gate nodes
+    # top plates down to the drive and gate nodes. Each metal3 landing keeps 1.2 um from any
+    # bottom plate (capm.2b_a, KLayout only) and 1.34 um from the MIM itself (capm.11, Magic only).
     rect metal4 -11.5 -0.4 -9.0 0.4
     rect metal3 -9.6 -0.3 -9.0 0.3
     via {via2 via3} -9.3 0 0.4
@@ -163,7 +164,7 @@ set stage_y -19
 stage 2
 set stage_y 0
 
-# pins: rf_p and rf_n spines, vss above stage 1, vstore below stage 2, mid between them
+# rf_p and rf_n spines; vss above stage 1, mid between the stages, vstore below stage 2
 rect metal3 -36.0 -36.8 -34.8 36.8
 rect metal3 34.8 -36.8 36.0 36.8
 rect metal2 -0.2 [expr {19 + $yn - 1.15}] 0.2 39.2
@@ -174,10 +175,11 @@ rect metal2 -0.2 [expr {-19 + $yn - 1.15}] 0.2 [expr {19 + $yp - 0.85}]
 rect psubdiff -0.6 38.0 0.6 39.0
 rect psc -0.45 38.35 0.45 38.65
 rect locali -0.55 38.3 0.55 38.7
-via {via1} 0 38.5
 rect metal1 -0.5 38.3 0.5 38.7
 rect viali -0.3 38.35 -0.1 38.65
+via {via1} 0 38.5
 
+# ports
 set pins {rf_p metal3 -35.4 0 rf_n metal3 35.4 0 vstore metal2 0 -39.0 vss metal2 0 39.0}
 set number 1
 foreach {name layer x y} $pins {

@@ -8,7 +8,7 @@ CONFIG := signoff/ribar.toml
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout test coldstart signoff sim clean
+.PHONY: all netlists layout test coldstart signoff sim crossings clean
 
 all: netlists layout
 
@@ -46,6 +46,10 @@ BENCH ?= detector
 CORNER ?= tt
 sim: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# each block's shortest bench at the crossed corners, outside CI; writes doc/crossings.rst
+crossings: netlists layout
+	$(PYTHON) -m ribar.crossings
 
 clean:
 	rm -rf build

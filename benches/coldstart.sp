@@ -57,6 +57,7 @@ end
 
 * clamp knee (2 uA) against the store level at the first pg rise
 set first_pg = "$&vstore_first_pg_v"
+delete all
 dc vknee 0.8 2.0 0.002
 let iknee = -i(vknee)
 meas dc knee_v find v(knee) when iknee=2e-6

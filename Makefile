@@ -35,16 +35,16 @@ build/xschem/%.spice: xschem/%.sch
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
-coldstart: netlists
+coldstart: netlists layout
 	$(PYTHON) -m ribar.coldstart_run
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG)
 
 # one bench at one corner while designing: make sim BENCH=detector CORNER=tt
 BENCH ?= detector
 CORNER ?= tt
-sim: netlists
+sim: netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # each block's shortest bench at the crossed corners, outside CI; writes doc/crossings.rst

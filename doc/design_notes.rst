@@ -173,6 +173,33 @@ Release delay
    The figure moved with the bench's longer 1.8 V hold and the detector changes above, and their
    shares were not separated. This stays open.
 
+A store-independent reference was tried and is not finished
+   The reference must not follow the store, yet it must still work at the falling threshold,
+   which sits near 0.9 V. Any reference of V volts needs the store at least about 0.15 V above
+   it, so a two-diode stack near 1 V, as the plan's budget assumed, cannot be biased there.
+   Three bias schemes were tried on hand decks at tt, ss_cold, ff_hot and sf and fs at 0 C and
+   70 C (schematic, not committed). A gate-grounded lvt PMOS into a low two-diode stack followed
+   the store at 0.3 V/V. A beta multiplier whose resistor is a string of nfet_01v8_lvt with
+   gates on the store gave a reference of one diode stacked on a copy of that string, so the
+   PTAT drop of the string offsets the diode's temperature slope: 0.62 to 0.70 V at 1.2 V over
+   all seven corners. An Oguey-style loop with the string gated by a strong-inversion diode
+   settled in its low-current state. With the beta multiplier in a whole detector (six-element
+   divider with a MIM across each element, latch qualifier) the rising threshold came out at
+   1.24 V at tt, but the loop current, and so the reference, still falls with the store below
+   about 1 V, so the falling threshold was ill-defined at ss_cold, and the power-up qualifier
+   did not trip reliably at every corner. That candidate is not in the product. The first cut
+   stays, with its misses listed in the pending list: the rising threshold leaves its window in
+   6 of 90 samples at ff_hot (lowest 0.831 V), the falling threshold falls to 0.399 V at ss_cold,
+   pg first rises at 1.797 V on the 1 V/us ramp at ss_cold, and pg releases 2.49 us late at tt
+   (``signoff sim signoff/ribar.toml detector --corner C``, schematic).
+
+Dividers with large gate loads divide a ramp wrongly
+   In that candidate the comparator pair and the qualifier's pull-down hung about 70 fF of gate
+   each on divider nodes against 0.8 pF MIMs. At ss_cold the divider elements carry tens of
+   picoamperes, so on the 10 mV/us ramp the division was set by the capacitors, and the tap
+   read 0.46 of the store where the static ratio is 0.5. Fix: smaller gates on the divider,
+   wider elements (W = 20 um, L = 0.5 um) and 0.2 pF MIMs.
+
 Bench parameters
    signoff defines vdd before the deck, so ``alterparam`` on a parameter set from {vdd} failed
    after ``reset``. The bench now uses ``.csparam``.
@@ -228,12 +255,30 @@ A series chain of long pull-down devices lets its inner nodes float up
    (tt, ss_cold, ff_hot); leakage 534 nA at 1.25 V (tt), 1159 nA at 1.45 V (ss_cold), 742 nA at
    1.10 V (ff_hot).
 
-The clamp leaks over its budget near the ss_cold threshold
+The clamp leaked over its budget near the ss_cold threshold
    The leakage allowed is 10% of the -12 dBm current at each corner's highest rising threshold
-   plus three sigma. At ss_cold the rising threshold is 1.480 V, and the clamp leaks about 1.2 uA
-   at 1.45 V and 6.0 uA at 1.55 V (same clamp run), so near 1.53 V it takes about 4 uA, a little
-   over the budget. The real cost shows in ``coldstart_corners`` at ss_cold; the high ss_cold
-   threshold is the first cause (see the detector).
+   plus three sigma. At ss_cold the rising threshold is 1.480 V, and the resistor clamp leaked
+   about 1.2 uA at 1.45 V and 6.0 uA at 1.55 V, so near 1.53 V it took about 4 uA. The redesign
+   below leaks 0.36 uA at 1.40 V at ss_cold.
+
+The clamp is redesigned without res_xhigh_po
+   ngspice drops res_xhigh_po's temperature coefficient, so the 714 kOhm pull-down above could
+   not be trusted at 0 C and 70 C. The plain diode stack was tried again first: two stacked
+   devices in weak inversion slope at least about 150 mV per decade at 0 C, so going from 2 uA to
+   140 uA at ss_cold takes 0.36 to 0.55 V where 0.30 V is available (two nfet_g5v0d10v5 of
+   W = 200 um, L = 0.5 um with bodies on sources: knee 1.382 V and 140 uA at 1.794 V at ss_cold,
+   but a knee of 0.931 V at ff_hot). Swapping in a res_high_po of the same value left the knee
+   drifting about 3.1 mV/K, and over 60 level-shifter and resistor choices the 140 uA voltage at
+   ss_cold less the ff_hot knee stayed at 0.50 to 0.55 V against 0.55 V available. A native
+   sink alone stopped the drift but could not charge the shunt gates (a 140 uA edge peaked at
+   2.92 V at ss_cold), and a thick-oxide shunt drifted more. Fix: a pfet_g5v0d10v5 level shifter
+   (W = 10 um, L = 3 um) over a res_high_po pull-down of about 1.4 MOhm, plus a small
+   nfet_03v3_nvt sink with a res_high_po degeneration that grows with heat and fast process, and
+   two 600 um nfet_01v8 shunts at L = 0.5 um. Clamp bench (``signoff sim signoff/ribar.toml clamp
+   --corner C`` at commit d63a3ce, schematic): knee (2 uA) 1.554, 1.434 and 1.269 V, 140 uA at
+   1.735, 1.636 and 1.511 V, for ss_cold, tt and ff_hot; leakage 0.36 uA at 1.40 V at ss_cold.
+   The stress bench gave 1.872 V at ss_cold and 1.533 V at ff_hot (same commit, schematic).
+   Mismatch of the small native sink has not been run.
 
 Load switch
 -----------

@@ -103,3 +103,82 @@ Second review
      - Every run starts all inner nodes from the end of the previous run, and the bench requires
        every cycle-averaged rectifier level to move by less than 1 mV across the window.
      - ``drift_mv`` of each steady-state bench and the project rows ``*_search_drift``.
+
+Third review
+------------
+
+Held on the first cut before the corners were closed and the core was drawn. The review read the
+schematics, decks and waveforms and ran the detector bench with 30 samples at each corner, then
+worked cases by hand. The plan was fixed and the locked limits now hold the rising threshold's
+window in every sample and its sigma at every corner. The last column says what covers each
+finding now, and whether that check passes today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - The rising threshold leaves its window under mismatch at ff_hot (6 of 90 samples below
+       0.85 V), because the reference's bias follows the store.
+     - high
+     - A reference bias that does not follow the store.
+     - Locked rows ``pg_threshold_rise`` and ``pg_threshold_sigma``, 30 samples at every corner.
+       The redesigned reference is not in the product yet, so the window row is pending.
+   * - R10
+     - On a real cold start pg rises late, at ss_cold only once the store sits on the clamp.
+     - high
+     - pg's first rise between 0.85 and 1.55 V, and the clamp knee at least 100 mV above it.
+     - Project rows ``pg_first_rise_*`` with both bounds and ``clamp_headroom`` (cold-start
+       bench, knee of a second clamp swept in the same deck).
+   * - R11
+     - The falling threshold spreads from 0.40 to 0.88 V under mismatch at ss_cold, and pg
+       releases up to 2.85 us late.
+     - high
+     - Falling threshold 0.65 to 1.15 V in every sample, release within 0.5 us.
+     - Project rows ``pg_threshold_fall`` (30 samples, every corner) and ``pg_release``; both
+       pending with the first-cut detector.
+   * - R12
+     - The clamp's res_xhigh_po loses its temperature coefficient in ngspice.
+     - medium
+     - No res_xhigh_po in the IP. The diode stack was tried again and could not span the window,
+       so the level-shift clamp stays, with a res_high_po pull-down and a native sink.
+     - ``clamp`` bench at every corner and in the crossings run, ``stress_max``.
+   * - R13
+     - Well capacitance of the divider lifts the threshold on fast edges after layout.
+     - high
+     - Capacitors across the divider, much larger than its well and wire load.
+     - The 1 V/us ramp row ``pg_first_rise_fast_ramp`` and the cold-start first-rise rows, on the
+       schematic until the detector is drawn.
+   * - R14
+     - One switched element of N gives exactly 1/N of hysteresis, which must fit both ends of the
+       rising spread.
+     - medium
+     - The falling floor is 0.65 V.
+     - ``pg_threshold_fall``.
+   * - R15
+     - The detector's worst corners are the crossed ones (sf and fs).
+     - high
+     - Design at sf and fs too, and run them with 30 samples.
+     - ``signoff/detector_crossings.toml`` (window, falling threshold, hysteresis and release at sf
+       and fs, 0 C and 70 C), and the crossings run (``make crossings``, doc/crossings.rst).
+   * - R16
+     - The MIM plate order in the schematic fails LVS against the planned layout.
+     - medium
+     - Top plate (first terminal) on the inner node in rect_stage and in the plain cell.
+     - LVS in ``signoff/rectifier.toml``, and the plain bench after the swap.
+   * - R17
+     - The step is large for one piece of work.
+     - medium
+     - The rectifier is drawn while the detector is redesigned; the detector is drawn once its
+       schematic holds at all seven corners.
+     - CI wall time of each whole run, recorded in the README.
+   * - R18
+     - The load rail dips below vss as pg rises.
+     - low
+     - Keep it above -0.2 V or list it.
+     - Cold-start bench figure ``vload_min_v`` and project row ``rail_min_coldstart``.

@@ -72,7 +72,8 @@ def main():
     devices = ip_devices(files["SIGNOFF_NETLIST"])
     cases = {}
 
-    # the store sits on the clamp here, whose lag makes the window a poor guide at any distance
+    # the store sits on the clamp in both steady cases, whose lag makes the window a poor guide at
+    # any distance, so both steer by the whole run
     point, _ = steady.solve(steady.ribar_top(en_high=False), -5.0, None, 1.7, "stress_en_low", swing_share=0.0)
     cases["en_low"] = stress(point.run.plot, devices)
     steady.report("pdel_en_low_dbm", measure.dbm(point.run.delivered_w))
@@ -80,7 +81,8 @@ def main():
     residuals = [100 * point.residual]
     steady.report("vstore_en_low_v", point.run.vstore_v)
 
-    point, _ = steady.solve(steady.ribar_top(en_high=True, load_node="vload"), -5.0, 47e3, 1.6, "stress_en_high")
+    point, _ = steady.solve(steady.ribar_top(en_high=True, load_node="vload"), -5.0, 47e3, 1.6, "stress_en_high",
+                            swing_share=0.0)
     cases["en_high"] = stress(point.run.plot, devices)
     steady.report("pdel_en_high_dbm", measure.dbm(point.run.delivered_w))
     steady.report("residual_en_high_pct", 100 * point.residual)

@@ -45,6 +45,7 @@ PRECHARGE_FLOOR = 0.02
 SECANT_MIN_STEP_V = 5e-3
 SWING_SHARE = 0.05  # a whole-run store move above this share of the load current steers the secant
 MAX_STEP_V = 0.15
+STALL_STEP_V = 2e-4  # a whole-run step below this leaves the precharge where it was
 MAX_RUNS = 30
 MAIN_SHARE = 0.1  # main rectifier devices against the auxiliary ones, by width
 
@@ -295,9 +296,9 @@ def find_operating_point(simulate, target_dbm, amplitude, precharge, load_ohm, l
             # Where the store moved far over the whole run, the secant steers by that move. The
             # window's current alone misleads where the clamp conducts: its sense node lags the
             # store, so the store swings through its level and the window can catch it passing by.
-            steer = result.net_current_a
+            steer, whole_run = result.net_current_a, False
             if result.run_net_current_a is not None and abs(result.run_net_current_a) > swing_share * abs(result.load_current_a):
-                steer = result.run_net_current_a
+                steer, whole_run = result.run_net_current_a, True
             if previous and abs(precharge - previous[0]) >= SECANT_MIN_STEP_V:
                 found = (steer - previous[1]) / (precharge - previous[0])
                 # a secant over a short step is mostly run-to-run noise; keep the old slope then
@@ -305,6 +306,11 @@ def find_operating_point(simulate, target_dbm, amplitude, precharge, load_ohm, l
                     slope = found
             previous = (precharge, steer)
             step = max(min(-steer / slope, MAX_STEP_V), -MAX_STEP_V)
+            if whole_run and abs(step) < STALL_STEP_V:
+                # The whole run says the store holds its level while the window still misses, so a
+                # restart at the same precharge would repeat the same run: run on in time instead.
+                precharge = state.get("vstore", precharge)
+                continue
             if precharge <= PRECHARGE_FLOOR and step < 0:
                 break  # no operating point above the floor at this drive
             precharge = max(precharge + step, PRECHARGE_FLOOR)

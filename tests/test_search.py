@@ -108,3 +108,22 @@ def test_search_steers_by_the_whole_run():
     assert point.converged
     assert point.precharge == pytest.approx(model.operating_point(point.amplitude), rel=0.02)
 
+
+
+class StalledWholeRun(Thevenin):
+    """The store barely moves over a run, so the whole run reads almost balanced while the window
+    still misses; running on from the end of a run brings the store half way to its level."""
+
+    def __call__(self, amplitude, precharge, state, cycles):
+        run = super().__call__(amplitude, precharge, state, cycles)
+        level = self.operating_point(amplitude)
+        run.run_net_current_a = 1e-6 * run.net_current_a
+        run.state["vstore"] = precharge + 0.5 * (level - precharge)
+        return run
+
+
+def test_search_runs_on_where_the_whole_run_stalls():
+    model = StalledWholeRun()
+    point = steady.find_operating_point(model, -10.0, 0.5, 0.3, 20e3, log=lambda line: None, swing_share=0.0)
+    assert point.converged
+    assert point.precharge == pytest.approx(model.operating_point(point.amplitude), rel=0.02)

@@ -110,6 +110,17 @@ The stress searches need different steering
    converges at the three corners, with residuals of 0.07% to 0.77% and the delivered power
    within 0.1 dB (run ``/work/runs/s13``, schematic).
 
+The redesigned clamp put the en-high stress store on the clamp too
+   With the new clamp's lower knee the en-high stress store (47 kOhm on the rail) sits on the
+   clamp at every corner. The hybrid steering then cycled between residuals of 5% and 12% at tt
+   (extracted rectifier, 30 runs). Fix: the en-high case steers by the whole run like the en-low
+   case. At ss_cold that steering then stalled: the whole run read almost balanced, so each step
+   was under 0.2 mV and every restart repeated the same run (residual 1.96%, -4.61 dBm). Fix: where
+   a whole-run step is that small and the window still misses, the search runs on in time from
+   the end of the last run (``tests/test_search.py``, case of a stalled whole run). The stress
+   searches then converged with residuals of 0.34%, 0.33% and 0.33% at tt, ss_cold and ff_hot
+   (``signoff sim signoff/ribar.toml stress --corner C`` at commits 643fbda and de5da9e).
+
 Detector
 --------
 
@@ -287,6 +298,32 @@ A minimum-length pass device leaks at ff_hot
    A 40 um pfet_01v8 at L = 0.15 um dropped 50 mV at ss_cold and leaked 166 nA at ff_hot.
    L = 0.18 um cuts the leakage about 200 times, and W = 120 um restores the drop (21 mV at
    ss_cold, ``signoff sim ... loadsw``).
+
+Layout
+------
+
+The drawn rectifier detuned the match
+   The extracted pins carry about 33 fF each to vss, and the rectifier's input moved from 6878 ohm
+   with 101 fF (schematic) to 7085 ohm with 132 fF. On the old match the rectifier's own bench gave
+   22.41% at tt. Fix: ``python3 -m ribar.match`` designs the match on the extracted cell (Ls 84.68
+   nH, Cp 48.93 fF), and the same bench gives 42.60% (``signoff run signoff/rectifier.toml``).
+
+Via landings failed Magic's rules
+   Metal must run 0.03 um past a via1 on at least one side, which gave 640 errors in the first
+   draw, and the substrate tap needed 0.08 um of local interconnect around its contact (li.5).
+   Fix: every via gets metal pads, and the tap its local interconnect.
+
+The off-half gate drive read wrong on the extracted cell
+   The extracted netlist lists each 5 um finger as its own device, with its terminals in either
+   order, so picking the four widest devices of a stage chose arbitrary fingers and gave 0.899 V
+   at tt. Fix: every MOSFET at least a tenth as wide as the widest counts as a main device, and a
+   finger's source is found from its body. The figure is then 0.628 V at tt (``pce`` bench).
+
+The drive nodes carry twice the wiring budget
+   Each drive node has about 22 fF to AC ground against the 10 fF budget, and about half of it is
+   finger-to-finger coupling inside the kit's device layouts. The extracted PCE (67.50% at tt) is
+   not below the schematic's (67.31%), since the match absorbs it, so this stays listed rather
+   than redrawn.
 
 Kit
 ---

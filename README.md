@@ -3,7 +3,8 @@
 RIBAR is a 900 MHz RF energy-harvesting front end on SKY130. A differential sine from a 100 ohm
 source passes through an off-chip L-match into two rectifier stages, which are cascaded in DC and
 driven in parallel in AC. They charge a 100 pF MIM store, and the store powers everything, since
-there is no supply pin. A diode-connected MOS clamp holds the store below the device limit, a
+there is no supply pin. A clamp (a diode-connected thick-oxide level shifter driving wide MOS
+shunts) holds the store below the device limit, a
 MOS-only detector raises power-good (pg) with hysteresis, and a PMOS switch feeds the load rail
 while pg and en are both high.
 
@@ -68,10 +69,6 @@ of the run's values.csv). A cell says so where the run gave no figure.
 | pg_first_rise_fast_ramp | >= 0.85 | V | 1.468 | 1.797 | 1.181 |
 <!-- end of results -->
 
-The sign-off runs the mismatch samples at tt alone. Single-corner runs of the detector bench with
-30 samples each gave a threshold sigma of 9.1 mV at ss_cold and 17.1 mV at ff_hot (run
-`/work/runs/s12`, schematic).
-
 Rows that are not met, and parts not built yet, are listed with their reasons and best figures in
 `signoff/pending`, which CI prints. Design failures met on the way, with their causes and fixes,
 are in the Design notes, and the findings of the plan's reviews with the test or run that covers
@@ -79,11 +76,13 @@ each are in the Design review (both under doc).
 
 ## Getting started
 
-The SKY130 kit must sit under `$PDK_ROOT` (default `/opt/pdk`), and ngspice, xschem and `signoff`
-must be on the path. Two commands do the work:
+The SKY130 kit must sit under `$PDK_ROOT` (default `/opt/pdk`), and ngspice, xschem, Magic,
+netgen, KLayout and `signoff` must be on the path. These commands do the work:
 
+    make layout       # draws the rectifier headless with Magic into build/layout (never committed)
     make coldstart    # whole-circuit cold start at tt from an empty store at -12 dBm, plot in build/coldstart_tt.png
     make test         # netlists the leaf schematics and runs the measurement code's tests
+    make crossings    # each block's shortest bench at the crossed corners, outside CI; writes doc/crossings.rst
 
 `make coldstart` prints a progress line while ngspice runs (one to three minutes) and then the
 figures of the run. Its plot shows the store, pg and the load rail.
@@ -95,14 +94,24 @@ the store at 1.355 V, and the rail follows within 3 ns.
 
 While designing, one bench at one corner runs with `make sim BENCH=pce CORNER=ss_cold`.
 
+The rectifier is drawn in Magic (both stages, mirrored about the differential axis, each stage's
+NMOS in its own isolated p-well), and every whole-circuit bench simulates its extracted netlist.
+The picture below is made by `doc/layout_png.py` from the built GDS.
+
+![Rectifier layout](doc/rectifier_layout.png)
+
 ## Sign-off
 
 `signoff` is a required tool. `make signoff` (or `signoff run signoff/ribar.toml`) runs every bench
-at tt, ss_cold and ff_hot and holds each figure to the specification's limits, which
-`signoff/ribar.limits.toml` holds as a copy of the locked limits. Its last line is the verdict, and
-only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
-list. `.ci/run` installs what it uses, builds the netlists, runs `make test` and then the whole
-sign-off, and prints `signoff/pending`.
+at tt, ss_cold and ff_hot, with the extracted rectifier and the other blocks as schematics, and
+holds each figure to the specification's limits, which `signoff/ribar.limits.toml` holds as a copy
+of the locked limits. `signoff/rectifier.toml` checks the drawn rectifier (DRC in KLayout and
+Magic, LVS, its own bench and the planted layout fault), and `signoff/detector_crossings.toml` runs
+the detector bench with 30 samples at sf and fs, 0 C and 70 C. The last line of each run is its
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
+the pending list. `.ci/run` installs what it uses, builds the netlists and the layout, runs
+`make test` and then `signoff run` whole on every configuration in signoff/, and prints
+`signoff/pending`.
 
 <!-- wall time: copied from the CI log of the run named under Results -->
 CI wall time of the whole run: 361 s (netlists, tests and the whole sign-off on 8 cores), from the
@@ -114,11 +123,12 @@ CI run of commit 23ad70f.
 |---|---|
 | xschem | leaf schematics: rect_stage, clamp, detector, load_switch |
 | spice | hand-written SPICE above the leaves: rectifier, store, top ribar |
+| layout | Magic Tcl script of the drawn cell, rectifier |
 | benches | plain ngspice decks, and fixtures (source, L-match, plain cell) |
 | ribar | measurement code, the steady-state search and the command benches |
-| tests | pytest cases of the measurement code |
-| signoff | sign-off configuration, limits and the pending list |
-| doc | design notes, design review, plots |
+| tests | pytest cases of the measurement code, and the planted layout fault (tests/faults) |
+| signoff | sign-off configurations, limits and the pending list |
+| doc | design notes, design review, crossings record, plots and the layout picture script |
 
 ## Packages
 

@@ -204,6 +204,24 @@ A store-independent reference was tried and is not finished
    pg first rises at 1.797 V on the 1 V/us ramp at ss_cold, and pg releases 2.49 us late at tt
    (``signoff sim signoff/ribar.toml detector --corner C``, schematic).
 
+The candidate's bias follows lvt PMOS mismatch
+   A second round on the beta-multiplier candidate (hand decks and signoff sim on candidate
+   netlists, not committed) gated the resistor strings from an internal strong-inversion node
+   instead of the store, because channel charge of store-gated strings injected up to hundreds of
+   nanoamperes on a falling ramp and moved the threshold by 40 mV between rise and fall. It gave
+   every nominal figure inside its window at tt, ss_cold, ff_hot and sf and fs at 0 C and 70 C
+   (rising 1.097 to 1.310 V, falling 0.860 to 1.075 V, idle 168 nA at tt), but a threshold sigma
+   of 0.10 to 0.12 V over 30 samples. The reference takes its current through a pfet_01v8_lvt
+   mirror, whose threshold mismatch slope (13.9 mV um) is far above the NMOS devices' (5.5 for
+   nfet_01v8_lvt, 3.4 for nfet_01v8), so the loop current moved 20 to 30% between samples and the
+   PTAT term multiplied that by about 2.5. Mirrors large enough to match put about 0.7 pF on the
+   bias line at 20 nA, and the loop then took 5 to 8 us to settle after its start-up overshoot,
+   which the 1 V/us ramp and the idle-current window cannot wait for. The same round met a
+   start-up that switched off on the stuck state's leakage at ff_hot, a latching qualifier that
+   could not re-arm at a low store, 1.95 uA of divider current at ff_hot from W = 20 um lvt
+   elements, and a purely capacitive divider at sf_cold (tap ratio 0.39 instead of 0.5) that
+   needed compensating MIMs from each inner node to the store.
+
 Dividers with large gate loads divide a ramp wrongly
    In that candidate the comparator pair and the qualifier's pull-down hung about 70 fF of gate
    each on divider nodes against 0.8 pF MIMs. At ss_cold the divider elements carry tens of

@@ -50,11 +50,11 @@ LIMITS = {
 
 # what became of each kind of miss
 DISPOSITION = {
-    "rectifier": "listed in the pending list under crossings_run",
-    "clamp": "listed in the pending list under crossings_run",
+    "rectifier": "listed in the pending list under crossings_rectifier",
+    "clamp": "listed in the pending list under crossings_clamp",
     "detector": "listed in the pending list under detector_crossings (its own configuration runs these "
                 "corners with 30 samples) and detector_redesign",
-    "load_switch": "listed in the pending list under crossings_run",
+    "load_switch": "listed in the pending list under crossings_load_switch_low_store",
 }
 
 LINE = re.compile(r"^(\w+) (\w+): (.*)$")

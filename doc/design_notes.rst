@@ -222,6 +222,24 @@ The candidate's bias follows lvt PMOS mismatch
    elements, and a purely capacitive divider at sf_cold (tap ratio 0.39 instead of 0.5) that
    needed compensating MIMs from each inner node to the store.
 
+Putting the reference inside the loop fixes the mismatch but not the hot corners
+   A third round stacked the loop's own diode-connected device (an nfet_01v8) on the PTAT string,
+   so the reference is the loop's gate node and only the two loop mirrors' matching enters, as
+   nUt ln(I1/I2). Over 30 samples the rising threshold's sigma fell to 21.6 mV at tt (1.121 to
+   1.213 V) and 22.2 mV at ss_cold (1.253 to 1.342 V), from about 0.11 V. At ff_hot the strings'
+   gate node must reach 0.75 to 0.9 V, which the store allows only above about 1.0 V, and that
+   node settles in 10 to 30 us (about 1.1 pF of string gate charged by 20 nA), so on the coarse
+   ramp the reference lags by 40 to 90 mV and the slow ramp misses the crossing: 5 of 28 samples
+   rose below 0.85 V and 2 runs gave no figure at ff_hot, fs_hot gave none even without mismatch,
+   and pg still rose only in the 1.8 V hold of the 1 V/us ramp (1.797 V). Strings gated by the
+   store coupled about 25 nA into the loop at 10 mV/us and collapsed it, strings gated by the
+   loop's own gate node had no restoring force and drifted to about 1 nA, and a resistor string
+   longer than the gate-bias string pinched and latched the loop high for about 200 us. This is
+   the third recorded attempt at a store-independent reference, and the first cut stays in the
+   product with its misses listed. The next step is a bias for the strings that settles within a
+   microsecond at the hot corners, for example a gate-bias node driven by a follower rather than
+   by the loop current alone.
+
 Dividers with large gate loads divide a ramp wrongly
    In that candidate the comparator pair and the qualifier's pull-down hung about 70 fF of gate
    each on divider nodes against 0.8 pF MIMs. At ss_cold the divider elements carry tens of

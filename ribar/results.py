@@ -1,4 +1,8 @@
-"""README results table from a whole sign-off run: python3 -m ribar.results RUN_NAME [values.csv]"""
+"""README results table from a whole sign-off run: python3 -m ribar.results RUN_NAME SOURCE [values.csv]
+
+SOURCE says which netlists the run simulated, for example "the extracted rectifier with the other
+blocks as schematics"; signoff's values.csv names only the schematic in its netlist column.
+"""
 
 import csv
 import math
@@ -60,9 +64,16 @@ def corner_of(where):
     return where
 
 
-def table(values, specs, run_name):
-    lines = [f"Figures of {run_name}, the whole sign-off, all from the schematic netlists (netlist column",
-             "of the run's values.csv). A cell says so where the run gave no figure.", "",
+def cell(values):
+    """One figure, or the range of a corner's mismatch samples."""
+    if len(values) == 1:
+        return f"{values[0]:.4g}"
+    return f"{min(values):.4g} to {max(values):.4g} ({len(values)} samples)"
+
+
+def table(values, specs, run_name, source):
+    lines = [f"Figures of {run_name}, the whole sign-off, from {source}. A sampled row gives the range",
+             "of its samples at each corner, and a cell says so where the run gave no figure.", "",
              "| Row | Limit | Unit | " + " | ".join(CORNERS) + " |",
              "|---|---|---|" + "---|" * len(CORNERS)]
     for name, spec in specs.items():
@@ -71,7 +82,7 @@ def table(values, specs, run_name):
         for corner in CORNERS:
             here = [value for where, value, _, _ in seen if corner_of(where) == corner]
             if here:
-                cells.append(", ".join(f"{value:.4g}" for value in here))
+                cells.append(cell(here))
             elif "corners" in spec and corner not in spec["corners"]:
                 cells.append("not a corner of the row")
             elif seen:
@@ -86,10 +97,10 @@ def table(values, specs, run_name):
 
 
 def main(argv):
-    if not argv or len(argv) > 2:
+    if len(argv) < 2 or len(argv) > 3:
         raise SystemExit(__doc__)
-    run_name = argv[0]
-    path = Path(argv[1]) if len(argv) > 1 else ROOT / "build/signoff/ribar/spec/values.csv"
+    run_name, source = argv[0], argv[1]
+    path = Path(argv[2]) if len(argv) > 2 else ROOT / "build/signoff/ribar/spec/values.csv"
     if not path.is_file():
         raise SystemExit(f"no values file at {path}")
     specs = limits(ROOT / "signoff/ribar.limits.toml")
@@ -101,7 +112,7 @@ def main(argv):
         raise SystemExit("README.md has no results markers")
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    README.write_text(head + BEGIN + "\n" + table(read_values(path), specs, run_name) + "\n" + END + tail)
+    README.write_text(head + BEGIN + "\n" + table(read_values(path), specs, run_name, source) + "\n" + END + tail)
     print(f"README.md: results of {run_name} from {path}")
 
 

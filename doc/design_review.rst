@@ -50,7 +50,7 @@ First review
      - ``tests/test_search.py`` (known-answer search cases) and the project rows
        ``*_search_residual``. Two-precharge record: the ``vout`` search at tt started from a
        1.2 V and from a 0.6 V store ends at 1.50405 V and 1.50414 V (runs ``vout_tt`` and
-       ``vout_r4`` of ``/work/runs/s9``, schematic).
+       ``vout_r4`` of an earlier run whose commit was not recorded, schematic).
    * - R5
      - A slow comparator adds false hysteresis on a fast ramp, and closing the load drains the
        hysteresis faster than pg can release.

@@ -26,7 +26,7 @@ CORNERS = [
     ("ff_hot_low_store", "ff", 70, "low", "fall"),
 ]
 
-# block, bench, deck, cells, whether the low-store corner applies
+# block, bench, deck, whether the low-store corner applies
 BLOCKS = [
     ("rectifier", "rectifier", "benches/rectifier.sp", False),
     ("clamp", "clamp", "benches/clamp.sp", False),
@@ -92,11 +92,9 @@ def simulate(config, bench, corner):
     return {}, f"signoff sim exited {done.returncode} with no figure line"
 
 
-def verdict(block, figure, value):
+def missed(block, figure, value):
     low, high, _ = LIMITS.get((block, figure), (None, None, None))
-    if low is not None and value < low or high is not None and value > high:
-        return "miss"
-    return "" if (block, figure) not in LIMITS else "met"
+    return low is not None and value < low or high is not None and value > high
 
 
 def main():
@@ -109,10 +107,10 @@ def main():
     # the detector's falling threshold at ff, 70 C sets the low-store corner
     probe = OUT / "probe.toml"
     probe.write_text(config_text(1.2))
-    figures, reason = simulate(probe, "detector", "ff_hot_high_rc")
-    fall_level = figures.get("vth_fall_v")
+    probed = simulate(probe, "detector", "ff_hot_high_rc")
+    fall_level = probed[0].get("vth_fall_v")
     if fall_level is None:
-        print(f"crossings: no falling threshold at ff 70 C ({reason})", file=sys.stderr)
+        print(f"crossings: no falling threshold at ff 70 C ({probed[1]})", file=sys.stderr)
         sys.exit(1)
     config = OUT / "crossings.toml"
     config.write_text(config_text(fall_level))
@@ -122,7 +120,11 @@ def main():
         for name, *_rest, store in CORNERS:
             if store == "fall" and not low_store:
                 continue
-            results[(block, name)] = simulate(config, bench, name)
+            # the probe was this very run: the same bench at a 1.2 V corner of the same configuration
+            if (bench, name) == ("detector", "ff_hot_high_rc"):
+                results[(block, name)] = probed
+            else:
+                results[(block, name)] = simulate(config, bench, name)
             print(f"{block} {name}: {results[(block, name)][0] or results[(block, name)][1]}")
 
     lines = ["Crossings", "=========", "",
@@ -153,9 +155,9 @@ def main():
             for name in corners:
                 figures, _ = results[(block, name)]
                 if key in figures:
-                    mark = verdict(block, key, figures[key])
-                    row.append(f"     - {figures[key]:.4g}" + (" (miss)" if mark == "miss" else ""))
-                    if mark == "miss":
+                    miss = missed(block, key, figures[key])
+                    row.append(f"     - {figures[key]:.4g}" + (" (miss)" if miss else ""))
+                    if miss:
                         misses.append((block, name, key, figures[key]))
                 else:
                     row.append("     - no figure")

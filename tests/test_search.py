@@ -109,7 +109,6 @@ def test_search_steers_by_the_whole_run():
     assert point.precharge == pytest.approx(model.operating_point(point.amplitude), rel=0.02)
 
 
-
 class StalledWholeRun(Thevenin):
     """The store barely moves over a run, so the whole run reads almost balanced while the window
     still misses; running on from the end of a run brings the store half way to its level."""

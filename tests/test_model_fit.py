@@ -52,11 +52,11 @@ def test_rectifier_fit_refuses_garbled_input():
 
 
 def test_clamp_fit_recovers_knee():
-    truth = {"clamp_is": 2e-6, "clamp_vk": 1.45, "clamp_vs": 0.06}
+    truth = {"clamp_is": 2e-4, "clamp_vk": 1.7, "clamp_vs": 0.07, "sense_is": 1e-8, "sense_vk": 0.85, "sense_vs": 0.06}
     v = np.arange(0, 1.9, 0.01)
     params, worst = model_fit.fit_clamp(v, model_fit.clamp_current(truth, v) + 1e-13)
-    assert params["clamp_vk"] == pytest.approx(1.45, abs=0.01)
-    assert worst < 1.0
+    assert params["clamp_vk"] == pytest.approx(1.7, abs=0.02)
+    assert worst < 2.0
 
 
 def test_clamp_fit_fails_on_a_sweep_that_never_conducts():

@@ -8,7 +8,7 @@ CONFIG := signoff/ribar.toml
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout test coldstart signoff sim crossings clean
+.PHONY: all netlists layout test coldstart signoff sim crossings records clean
 
 all: netlists layout
 
@@ -50,6 +50,11 @@ sim: netlists layout
 # each block's shortest bench at the crossed corners, outside CI; writes doc/crossings.rst
 crossings: netlists layout
 	$(PYTHON) -m ribar.crossings
+
+# the model fitted at every corner, then its long records; writes doc/records.rst
+records: netlists layout
+	signoff sim $(CONFIG) model --out build/records/fit -j 2
+	$(PYTHON) -m ribar.records build/records/fit
 
 clean:
 	rm -rf build

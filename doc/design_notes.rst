@@ -361,6 +361,54 @@ The drive nodes carry twice the wiring budget
    not below the schematic's (67.31%), since the match absorbs it, so this stays listed rather
    than redrawn.
 
+Model
+-----
+
+The model (model/ribar.va) gives the rectifier's current from delivered power and store voltage,
+the clamp, detector and switch as smooth functions of their voltages, an internal-charge
+capacitance at the store, and pg as a state that relaxes between 0 and 1. The model bench fits it
+at each corner. Figures here come from ``signoff sim signoff/ribar.toml model --corner C`` on the
+working tree that became commit 11084c7 and its successors (extracted rectifier, other blocks
+schematic).
+
+Delivered power moves along each held-store sweep
+   The grid holds the available power and steps the store, and the delivered power then changes
+   along the sweep by up to 6 dB at -16 dBm available, since the rectifier's input resistance
+   rises near its open-circuit voltage. With each coefficient linear in delivered power, the fit
+   blamed that change on the current and missed by 25% of a sweep's largest current. Fix: every
+   coefficient is quadratic in delivered power, and the fit takes only points that carry current
+   into the store. At tt the worst error is then 2.9%.
+
+Held points above the open-circuit voltage do not follow delivered power
+   Above its open-circuit voltage the rectifier returns current to the source, up to 1.3 uA at
+   -16 dBm and 1.6 V at tt, while 1.8 V gives almost none. Those points are left out of the fit
+   and counted (``grid_points_skipped``). The model's reverse current saturates at a tenth of the
+   short-circuit current, which no cold start or record reaches.
+
+The clamp's fit ran off at ff_hot
+   A single square-law term cannot follow both the sense branch (under 1 uA up to 1.3 V) and the
+   shunt. With two terms, the log fit found a far-off minimum at ff_hot (415% worst error above
+   1 uA), where leakage of about 2 nA from 0.1 V up dominated the sum. Fix: points under 10 nA are
+   left out and the fit starts from eighteen spreads of knee and width. The worst error above
+   1 uA is then 16.5% at ff_hot and 8.4% at ss_cold, in the transition near 1.4 V.
+
+The detector draws a spike just below its trip point
+   At ff_hot the detector draws 828 nA at 0.86 V against 153 nA at 0.8 V, as the comparator
+   crosses over, and the cubic missed it by 357 nA. Fix: the fit leaves out the last 30 mV before
+   each trip. The spike is left out of the model.
+
+The duty-cycled record stalled on a bare rail
+   The first duty-cycled record stopped with a time step too small as a 200 uA pulse pulled the
+   store through the falling threshold. With pg falling, the switch lets go of the rail, and the
+   bench's sink then pulls 20 fF of rail wiring down at volts per nanosecond. Fix: the record's
+   load has 1 pF of decoupling on the rail, as a real load would.
+
+The model's pg rises late
+   The state's time constant is fitted to the release delay (tau is the release delay over ln 2),
+   and the first-cut detector releases in 2.5 us at tt, so the model's pg also rises about 2.5 us
+   after the store crosses the rising threshold. On the 100 pF cold start the model gives 6.22 us
+   at tt against 4.41 us on transistors. The row holds, and the figure stays on the slow side.
+
 Kit
 ---
 

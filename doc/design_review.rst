@@ -58,11 +58,15 @@ First review
      - Coarse then slow threshold ramps, 0.5 us release budget, cold start with en high and a
        rail load, model relaxation fitted to the transistor delay.
      - ``detector`` bench (``t_release_us``), ``coldstart`` figures (store minimum, pg period).
+       The model's state relaxes with tau equal to the release delay over ln 2, fitted at each
+       corner by the ``model`` bench, and the document Records on the model puts the
+       duty-cycled model beside the whole circuit on transistors at tt.
    * - R6
      - A quasi-static model misses 1 to 2.5 pF of internal charge on the 10 pF run.
      - medium
      - Internal-charge capacitance in the model, fitted from a 30 pF run.
-     - Belongs to the model work, which is not built yet (``model_agreement`` row).
+     - ``model_agreement`` row (``model`` bench, ``charge_err_pct``). The bench prints the
+       fitted capacitance (``c_int_pf``) and the 30 pF fit check beside it.
    * - R7
      - A 10 kOhm rail at -5 dBm holds the store near the falling threshold, so the power loop
        cannot converge.

@@ -127,7 +127,7 @@ def clamp_current(params, v):
     return shunt + sense
 
 
-def fit_clamp(v, current, floor=1e-9):
+def fit_clamp(v, current, floor=1e-8):
     """Clamp drain, fitted on its logarithm where it carries more than floor; the figure is the worst error above 1 uA, in %."""
     v, current = _checked(v, current)
     inside = current > floor
@@ -138,17 +138,26 @@ def fit_clamp(v, current, floor=1e-9):
     v_in, log_in = v[inside], np.log(current[inside])
 
     def model(p):
-        return {"clamp_is": math.exp(p[0]), "clamp_vk": p[1], "clamp_vs": math.exp(p[2]),
-                "sense_is": math.exp(p[3]), "sense_vk": p[4], "sense_vs": math.exp(p[5])}
+        return {"clamp_is": np.exp(p[0]), "clamp_vk": p[1], "clamp_vs": np.exp(p[2]),
+                "sense_is": np.exp(p[3]), "sense_vk": p[4], "sense_vs": np.exp(p[5])}
 
     def residuals(p):
-        return np.log(clamp_current(model(p), v_in)) - log_in
+        with np.errstate(all="ignore"):
+            return np.log(clamp_current(model(p), v_in)) - log_in
 
-    # the shunt starts where the current reaches 1 uA, the sense branch well below it
+    # the shunt starts near where the current reaches 1 uA, the sense branch below it; the
+    # log fit has far-off minima, so it starts from a small spread of knees and keeps the best
     knee = float(v_in[np.argmax(current[inside] >= 1e-6)])
-    p, _ = levenberg_marquardt(residuals, [math.log(1e-5), knee, math.log(0.05),
-                                           math.log(1e-7), knee - 0.4, math.log(0.05)])
-    params = model(p)
+    best = None
+    for shunt in (0.0, 0.15, 0.3):
+        for sense in (-0.6, -0.4, -0.2):
+            for width in (0.04, 0.08):
+                start = [math.log(1e-5), knee + shunt, math.log(width), math.log(1e-7), knee + sense, math.log(width)]
+                p, cost = levenberg_marquardt(residuals, start)
+                if best is None or cost < best[1]:
+                    best = (p, cost)
+    p = best[0]
+    params = {key: float(value) for key, value in model(p).items()}
     strong = current >= 1e-6
     error = 100 * float(np.max(np.abs(clamp_current(params, v[strong]) / current[strong] - 1)))
     return params, error

@@ -30,6 +30,7 @@ CHARGE_FROM_V, CHARGE_TO_V = 0.6, 0.9
 FIT_LOAD_F, COMPARE_LOAD_F = 30e-12, 10e-12
 MODEL_STOP_S = 100e-6
 WORKERS = 3
+TRIP_MARGIN_V = 0.03
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -210,7 +211,9 @@ def fit(bench, grid, blocks, ramps, charge30):
         sweep = blocks[name]
         vs, pg = rawfile.vector(sweep, "v(ndet)"), rawfile.vector(sweep, "v(pg)")
         state = (pg > 0.5 * vs) if high else (pg < 0.5 * vs)
-        inside = state & (vs > 0.05)
+        # the comparator draws a crossover spike just before it trips, which the cubic leaves out
+        held = vs >= vs[state].min() + TRIP_MARGIN_V if high else vs <= vs[state].max() - TRIP_MARGIN_V
+        inside = state & held & (vs > 0.05)
         coefficients, error = model_fit.fit_detector(vs[inside], -rawfile.vector(sweep, "i(vdet)")[inside])
         for n, value in enumerate(coefficients, 1):
             detector[f"det_{key}{n}"] = value

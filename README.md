@@ -80,13 +80,14 @@ each are in the Design review (both under doc).
 
 ## Getting started
 
-The SKY130 kit must sit under `$PDK_ROOT` (default `/opt/pdk`), and ngspice, xschem, Magic,
+The SKY130 kit must sit under `$PDK_ROOT` (default `/opt/pdk`), and ngspice, OpenVAF, xschem, Magic,
 netgen, KLayout and `signoff` must be on the path. These commands do the work:
 
     make layout       # draws the rectifier headless with Magic into build/layout (never committed)
     make coldstart    # whole-circuit cold start at tt from an empty store at -12 dBm, plot in build/coldstart_tt.png
     make test         # netlists the leaf schematics and runs the measurement code's tests
     make crossings    # each block's shortest bench at the crossed corners, outside CI; writes doc/crossings.rst
+    make records      # fits the model at every corner, then its long records; writes doc/records.rst
 
 `make coldstart` prints a progress line while ngspice runs (one to three minutes) and then the
 figures of the run. Its plot shows the store, pg and the load rail.
@@ -104,6 +105,22 @@ NMOS in its own isolated p-well), and every whole-circuit bench simulates its ex
 The picture below is made by `doc/layout_png.py` from the built GDS.
 
 ![Rectifier layout](doc/rectifier_layout.png)
+
+## Model
+
+model/ribar.va is a Verilog-A model of the whole IP, compiled with OpenVAF and loaded into ngspice
+as an OSDI device (`nNAME store pg rail vss ribar pdel_dbm=-13 en=1`). It gives the rectifier's
+current into the store as a smooth function of delivered power and store voltage, the clamp's and
+the detector's drain, an internal-charge capacitance at the store, the load switch, and pg as a
+state that relaxes between 0 and 1 with the transistor detector's release delay. It has no events.
+
+The `model` bench fits it at each corner from block runs (the extracted rectifier with its store
+held on a staircase at five available powers, DC sweeps of the clamp, detector and switch, the
+detector bench's ramps, and a 30 pF transistor charge for the internal charge), compiles it into
+its run folder, and then runs the 100 pF cold start and a 10 pF charge beside the transistors. It
+prints the fit's worst residuals beside its figures. `make records` runs the long records on the
+fitted model (cold-start time against available power, duty-cycled 200 uA loads over 2 ms, and one
+record beside the whole circuit on transistors) and writes the Records on the model in doc.
 
 ## Sign-off
 
@@ -130,8 +147,9 @@ configurations on 8 cores), from the CI run of commit 554b0b0.
 | spice | hand-written SPICE above the leaves: rectifier, store, top ribar |
 | layout | Magic Tcl script of the drawn cell, rectifier |
 | benches | plain ngspice decks, and fixtures (source, L-match, plain cell) |
-| ribar | measurement code, the steady-state search and the command benches |
-| tests | pytest cases of the measurement code, and the planted layout fault (tests/faults) |
+| model | Verilog-A model of the IP |
+| ribar | measurement code, the steady-state search, the model fit and the command benches |
+| tests | pytest cases of the measurement and fit code, and the planted faults (tests/faults) |
 | signoff | sign-off configurations, limits and the pending list |
 | doc | design notes, design review, crossings record, plots and the layout picture script |
 

@@ -110,7 +110,8 @@ The picture below is made by `doc/layout_png.py` from the built GDS.
 `signoff` is a required tool. `make signoff` (or `signoff run signoff/ribar.toml`) runs every bench
 at tt, ss_cold and ff_hot, with the extracted rectifier and the other blocks as schematics, and
 holds each figure to the specification's limits, which `signoff/ribar.limits.toml` holds as a copy
-of the locked limits. `signoff/rectifier.toml` checks the drawn rectifier (DRC in KLayout and
+of the locked limits. It also plants a slip in the detector's hysteresis switch, which must fail
+the hysteresis row. `signoff/rectifier.toml` checks the drawn rectifier (DRC in KLayout and
 Magic, LVS, its own bench and the planted layout fault), and `signoff/detector_crossings.toml` runs
 the detector bench with 30 samples at sf and fs, 0 C and 70 C. The last line of each run is its
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
@@ -131,7 +132,7 @@ configurations on 8 cores), from the CI run of commit 554b0b0.
 | layout | Magic Tcl script of the drawn cell, rectifier |
 | benches | plain ngspice decks, and fixtures (source, L-match, plain cell) |
 | ribar | measurement code, the steady-state search and the command benches |
-| tests | pytest cases of the measurement code, and the planted layout fault (tests/faults) |
+| tests | pytest cases of the measurement code, and the planted faults (tests/faults) |
 | signoff | sign-off configurations, limits and the pending list |
 | doc | design notes, design review, crossings record, plots and the layout picture script |
 

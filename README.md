@@ -127,7 +127,9 @@ record beside the whole circuit on transistors) and writes the Records on the mo
 `signoff` is a required tool. `make signoff` (or `signoff run signoff/ribar.toml`) runs every bench
 at tt, ss_cold and ff_hot, with the extracted rectifier and the other blocks as schematics, and
 holds each figure to the specification's limits, which `signoff/ribar.limits.toml` holds as a copy
-of the locked limits. `signoff/rectifier.toml` checks the drawn rectifier (DRC in KLayout and
+of the locked limits. It also plants two circuit slips, each of which a row must catch: the
+clamp's level shifter drawn as a thin-oxide device (coldstart_model) and a long hysteresis switch
+in the detector (pg_hysteresis). `signoff/rectifier.toml` checks the drawn rectifier (DRC in KLayout and
 Magic, LVS, its own bench and the planted layout fault), and `signoff/detector_crossings.toml` runs
 the detector bench with 30 samples at sf and fs, 0 C and 70 C. The last line of each run is its
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
@@ -144,7 +146,7 @@ configurations on 8 cores), from the CI run of commit 554b0b0.
 | Folder | Contents |
 |---|---|
 | xschem | leaf schematics: rect_stage, clamp, detector, load_switch |
-| spice | hand-written SPICE above the leaves: rectifier, store, top ribar |
+| spice | SPICE above the leaves: rectifier and top ribar (hand-written), store (written by spice/store.py) |
 | layout | Magic Tcl script of the drawn cell, rectifier |
 | benches | plain ngspice decks, and fixtures (source, L-match, plain cell) |
 | model | Verilog-A model of the IP |

@@ -153,11 +153,12 @@ The inner nodes of the long qualifier and bias stacks swing below vss
    The qualifier pull-up and the reference bias are each four pfet_01v8_lvt of L = 20 um in
    series. In the -5 dBm cold start of the ``stress`` bench (store rising at about 1 V/us) the
    quasi-static channel charge of those long devices, with nothing but junction capacitance on
-   the nodes between them, pulled qual2 to -1.49 V at tt (2.33 V across a 1.8 V device, run
-   an earlier run whose commit was not recorded) and bias3 far enough below vss at ff_hot to put 3.07 V across a device (an earlier run
-   whose commit was not recorded), both schematic. Fix: a 64 um2 MIM capacitor from each inner node of both
-   stacks to the store. The static thresholds do not see them, but on a fast rise the bias ones
-   hold the reference up, so at ss_cold pg rises only when a 1 V/us ramp reaches about 1.8 V.
+   the nodes between them, pulled qual2 to -1.49 V at tt (2.33 V across a 1.8 V device) and
+   bias3 far enough below vss at ff_hot to put 3.07 V across a device. Both figures come from
+   earlier schematic runs whose commit was not recorded. Fix: a 64 um2 MIM capacitor from each
+   inner node of both stacks to the store. The static thresholds do not see them, but on a fast
+   rise the bias ones hold the reference up, so at ss_cold pg rises only when a 1 V/us ramp
+   reaches about 1.8 V.
 
 The qualifier let go while the comparator held its start-up state
    With the capacitors above, qb falls later on a rise. On the -12 dBm cold start at tt it fell

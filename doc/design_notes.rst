@@ -404,11 +404,20 @@ The duty-cycled record stalled on a bare rail
    bench's sink then pulls 20 fF of rail wiring down at volts per nanosecond. Fix: the record's
    load has 1 pF of decoupling on the rail, as a real load would.
 
-The model's pg rises late
-   The state's time constant is fitted to the release delay (tau is the release delay over ln 2),
-   and the first-cut detector releases in 2.5 us at tt, so the model's pg also rises about 2.5 us
-   after the store crosses the rising threshold. On the 100 pF cold start the model gives 6.22 us
-   at tt against 4.41 us on transistors. The row holds, and the figure stays on the slow side.
+The model's pg rose late and held the store at its threshold
+   The first model had one time constant, the release delay over ln 2 (3.6 us at tt), and drove
+   pg and the switch in proportion to its state. Its pg then rose 2.5 us after the store crossed
+   the rising threshold, where the transistor detector rises within about 0.3 us on a 1 V/us ramp,
+   and under a 200 uA load the half-on switch held the store at the threshold instead of letting
+   pg cycle. Beside the whole circuit on transistors (cold start at -12 dBm, tt, 200 uA for 10 us
+   every 40 us) the model gave its first pg at 12.6 us and 2 rises in 80 us, the transistors 4.41 us
+   and 5 rises 11.7 us apart (a trial of ``make records`` on the working tree after commit
+   1c9f827). Two more faults showed once the rise was faster. A half-relaxed state lowered the
+   rising threshold, since the threshold moved with the state, and a switch 3% on still carried
+   the whole load, so the state hovered near 0.4 and the store near 1 V. Fix: the state rises with
+   its own time constant, fitted from pg's lag behind the rising threshold on the detector bench's
+   1 V/us ramp, and pg, the switch and the choice of threshold follow the state through a step at
+   one half that is 0.01 wide, as the detector's logic does.
 
 Kit
 ---

@@ -46,11 +46,13 @@ module ribar_model(store, pg, rail, vss);
     parameter real det_hi2 = 0;
     parameter real det_hi3 = 0;
 
-    // thresholds and relaxation
+    // thresholds and delays
     parameter real vth_rise = 1.2;
     parameter real vth_fall = 0.9;
-    parameter real tau = 1e-6 from (0:inf);
+    parameter real tau_rise = 0.3e-6 from (0:inf);
+    parameter real tau_fall = 3e-6 from (0:inf);
     parameter real v_width = 5e-3 from (0:inf);
+    parameter real s_width = 0.01 from (0:inf);
     parameter real r_pg = 1e3 from (0:inf);
 
     // load switch
@@ -59,12 +61,14 @@ module ribar_model(store, pg, rail, vss);
     parameter real sw_vs = 0.05 from (0:inf);
 
     real x, isc, voc, droop, knee, u, shape, i_rect;
-    real v, s, i_clamp, i_det, vth, target;
+    real v, s, on, i_clamp, i_det, vth, target, tau;
     real forward, backward, i_switch;
 
     analog begin
         v = V(store, vss);
         s = V(hyst);
+        // pg and the switch follow the state as a logic level would, flipping at one half
+        on = 0.5 * (1 + tanh((s - 0.5) / s_width));
 
         // rectifier: short-circuit current, droop, and a knee at the open-circuit voltage
         x = (pdel_dbm - p_ref_dbm) / 10;
@@ -83,24 +87,26 @@ module ribar_model(store, pg, rail, vss);
         // clamp and detector drains
         i_clamp = clamp_is * pow(ln(1 + exp((v - clamp_vk) / clamp_vs)), 2)
                 + sense_is * pow(ln(1 + exp((v - sense_vk) / sense_vs)), 2);
-        i_det = (1 - s) * v * (det_lo1 + v * (det_lo2 + v * det_lo3))
-              + s * v * (det_hi1 + v * (det_hi2 + v * det_hi3));
+        i_det = (1 - on) * v * (det_lo1 + v * (det_lo2 + v * det_lo3))
+              + on * v * (det_hi1 + v * (det_hi2 + v * det_hi3));
 
         // load switch, gate at vss once pg is high and en set
         forward = pow(ln(1 + exp((v - sw_vt) / sw_vs)), 2);
         backward = pow(ln(1 + exp((V(rail, vss) - sw_vt) / sw_vs)), 2);
-        i_switch = en * s * sw_k * (forward - backward);
+        i_switch = en * on * sw_k * (forward - backward);
 
         I(store, vss) <+ -i_rect + i_clamp + i_det;
         I(store, vss) <+ ddt(c_int * v);
         I(store, rail) <+ i_switch;
 
-        // hysteresis: the threshold moves from rising to falling as the state goes from 0 to 1
-        vth = vth_rise - (vth_rise - vth_fall) * s;
+        // hysteresis: pg selects the falling threshold, as the detector's divider switch does
+        vth = vth_rise - (vth_rise - vth_fall) * on;
         target = 0.5 * (1 + tanh((v - vth) / v_width));
-        I(hyst) <+ V(hyst) - target;
-        I(hyst) <+ ddt(tau * V(hyst));
+        // rising and falling delays differ, so the time constant follows the way the state moves
+        tau = tau_fall + (tau_rise - tau_fall) * 0.5 * (1 + tanh((target - s) / s_width));
+        I(hyst) <+ (V(hyst) - target) / tau;
+        I(hyst) <+ ddt(V(hyst));
 
-        I(pg, vss) <+ (V(pg, vss) - s * v) / r_pg;
+        I(pg, vss) <+ (V(pg, vss) - on * v) / r_pg;
     end
 endmodule

@@ -27,8 +27,8 @@ DUTY_PERIOD_S = 100e-6
 DUTY_WIDTHS_S = (0.1e-6, 0.2e-6, 0.5e-6, 1e-6, 5e-6, 20e-6)
 DUTY_STOP_S = 2e-3
 DUTY_DBM = -12.0
-# the record beside the transistors: shorter, since the whole circuit runs at about 10 us a minute
-COMPARE_PERIOD_S, COMPARE_WIDTH_S, COMPARE_STOP_S = 40e-6, 10e-6, 80e-6
+# the record beside the transistors is shorter, since the whole circuit runs at a few microseconds a minute
+COMPARE_PERIOD_S, COMPARE_WIDTH_S, COMPARE_STOP_S = 40e-6, 10e-6, 60e-6
 
 
 class RecordError(RuntimeError):

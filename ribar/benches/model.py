@@ -31,6 +31,8 @@ FIT_LOAD_F, COMPARE_LOAD_F = 30e-12, 10e-12
 MODEL_STOP_S = 100e-6
 WORKERS = 3
 TRIP_MARGIN_V = 0.03
+RAMP_V_PER_S = 1e6
+MIN_DELAY_S = 10e-9
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -144,7 +146,7 @@ class Bench:
         lines.insert(1, f'.include "{self.header}"')
         lines.insert(2, f'.include "{self.cells}"')
         output = ngspice(self.folder / "detector", "\n".join(lines) + "\n")
-        return printed(output, ["vth_rise_v", "vth_fall_v", "t_release_us"])
+        return printed(output, ["vth_rise_v", "vth_fall_v", "t_release_us", "vstore_first_pg_v"])
 
     # transistor charge of a plain capacitor at -12 dBm available
 
@@ -226,9 +228,10 @@ def fit(bench, grid, blocks, ramps, charge30):
     switch, report["switch_fit_max_pct"] = model_fit.fit_switch(v_store[inside], v_rail[inside],
                                                                 rawfile.vector(sweep, "i(vrail)")[inside])
 
-    # thresholds: a state relaxing from 1 crosses 1/2 after tau ln 2
+    # thresholds: a state relaxing from 1 (or 0) crosses 1/2 after tau ln 2
     thresholds = {"vth_rise": ramps["vth_rise_v"], "vth_fall": ramps["vth_fall_v"],
-                  "tau": ramps["t_release_us"] * 1e-6 / math.log(2)}
+                  "tau_fall": ramps["t_release_us"] * 1e-6 / math.log(2),
+                  "tau_rise": rise_delay(ramps) / math.log(2)}
 
     # internal charge from the 30 pF run, at the power that run took
     c_int = 0.0
@@ -251,6 +254,11 @@ def fit(bench, grid, blocks, ramps, charge30):
     params = dict(rectifier, **clamp, **detector, **switch, **thresholds, c_int=c_int,
                   p_ref_dbm=model_fit.P_REF_DBM, reverse=model_fit.REVERSE)
     return params, report
+
+
+def rise_delay(ramps):
+    """Delay of pg behind the rising threshold on the 1 V/us ramp, with a floor for a detector that leads."""
+    return max((ramps["vstore_first_pg_v"] - ramps["vth_rise_v"]) / RAMP_V_PER_S, MIN_DELAY_S)
 
 
 def detector_low(detector):
@@ -324,7 +332,8 @@ def main():
     # fitted levels and the fit's residuals
     for name in ("vth_rise", "vth_fall"):
         steady.report(f"{name}_v", params[name])
-    steady.report("tau_us", params["tau"], 1e6)
+    steady.report("tau_rise_us", params["tau_rise"], 1e6)
+    steady.report("tau_fall_us", params["tau_fall"], 1e6)
     for name, value in report.items():
         steady.report(name, value)
 

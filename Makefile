@@ -53,3 +53,20 @@ crossings: netlists layout
 
 clean:
 	rm -rf build
+
+# operating points against delivered power at each corner, outside CI
+# The corners run side by side, one ngspice each, so three cores are busy.
+.PHONY: sweeps
+SWEEP_CORNERS := tt ss_cold ff_hot
+sweeps: netlists layout
+	@mkdir -p build/sweeps
+	@commit=$$(git rev-parse HEAD)$$(test -z "$$(git status --porcelain)" || echo -dirty); \
+	start=$$(date +%s); pids=""; \
+	for corner in $(SWEEP_CORNERS); do \
+		signoff sim $(CONFIG) sweep --corner $$corner --out build/sweeps/$$corner > build/sweeps/$$corner.log 2>&1 & \
+		pids="$$pids $$!"; \
+	done; \
+	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
+	echo "sweeps: $$(( $$(date +%s) - start )) s wall"; \
+	test $$failed = 0 || { echo "sweeps: a corner failed, see build/sweeps/*.log"; exit 1; }; \
+	$(PYTHON) -m ribar.sweeps $$commit

@@ -70,3 +70,13 @@ sweeps: netlists layout
 	echo "sweeps: $$(( $$(date +%s) - start )) s wall"; \
 	test $$failed = 0 || { echo "sweeps: a corner failed, see build/sweeps/*.log"; exit 1; }; \
 	$(PYTHON) -m ribar.sweeps $$commit
+
+# datasheet from a whole sign-off run, the sweeps and the model's records; it builds none of them
+# make datasheet VALUES_COMMIT=554b0b0 [VALUES=... VALUES_RUN="..."]
+.PHONY: datasheet
+VALUES ?= build/signoff/ribar/spec/values.csv
+VALUES_RUN ?= signoff run $(CONFIG)
+VALUES_COMMIT ?=
+datasheet:
+	@test -n "$(VALUES_COMMIT)" || { echo "datasheet: give VALUES_COMMIT, the commit that the values run was made from"; exit 1; }
+	$(PYTHON) -m ribar.datasheet --values $(VALUES) --values-run "$(VALUES_RUN)" --values-commit $(VALUES_COMMIT)

@@ -239,8 +239,9 @@ def characteristics(specs, values):
 
 # plots
 
-def sweep_plot(points, load_ohm, column, ylabel, path):
+def sweep_plot(points, load_ohm, column, ylabel, title, path):
     figure, axes = plt.subplots(figsize=FIGURE_SIZE, dpi=DPI)
+    axes.set_title(title, fontsize=8)
     labelled = False
     for corner in CORNERS:
         colour, marker = STYLE[corner]
@@ -261,8 +262,9 @@ def sweep_plot(points, load_ohm, column, ylabel, path):
     plt.close(figure)
 
 
-def records_plot(records, path):
+def records_plot(records, title, path):
     figure, axes = plt.subplots(figsize=FIGURE_SIZE, dpi=DPI)
+    axes.set_title(title, fontsize=8)
     for index, corner in enumerate(CORNERS):
         colour, marker = STYLE[corner]
         chosen = sorted(records[corner], key=lambda record: record[0])
@@ -361,6 +363,17 @@ def run_text(run):
     return f"`{run['command']}` at commit {run['commit']}"
 
 
+def plot_title(run, source):
+    return f"{run['command']} at commit {run['commit']}, {source}"
+
+
+def sweep_plots(points, sweep_run, out, files):
+    title = plot_title(sweep_run, EXTRACTED)
+    sweep_plot(points, PCE_LOAD_OHM, 4, f"PCE into {PCE_LOAD_OHM / 1e3:g} kOhm (%)", title, out / files["pce"])
+    sweep_plot(points, VSTORE_LOAD_OHM, 3, f"store voltage into {VSTORE_LOAD_OHM / 1e3:g} kOhm (V)", title,
+               out / files["vstore"])
+
+
 def layout_commit(picture):
     done = subprocess.run(["git", "log", "-1", "--format=%h", "--", str(picture)], cwd=ROOT,
                           capture_output=True, text=True)
@@ -417,18 +430,29 @@ def document(specs, corners, values, values_run, points, sweep_run, records, rec
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--values", required=True, help="values.csv of a whole sign-off run")
-    parser.add_argument("--values-run", required=True, help="command of that run")
-    parser.add_argument("--values-commit", required=True, help="commit of that run")
+    parser.add_argument("--values", type=Path, help="values.csv of a whole sign-off run")
+    parser.add_argument("--values-run", default="", help="command of that run")
+    parser.add_argument("--values-commit", default="", help="commit of that run")
     parser.add_argument("--sweeps", default=ROOT / "build/sweeps", type=Path)
     parser.add_argument("--records", default=ROOT / "build/records", type=Path)
     parser.add_argument("--limits", default=ROOT / "signoff/ribar.limits.toml", type=Path)
     parser.add_argument("--config", default=ROOT / "signoff/ribar.toml", type=Path)
     parser.add_argument("--layout", default=ROOT / "doc" / LAYOUT_PICTURE, type=Path)
     parser.add_argument("--out", default=ROOT / "doc", type=Path)
+    parser.add_argument("--only-sweeps", action="store_true", help="write the two sweep plots and no datasheet")
     args = parser.parse_args(argv)
-    if not args.values_run.strip() or not args.values_commit.strip():
-        raise DatasheetError("the values run needs its command and commit")
+    files = {"pce": "datasheet_pce.png", "vstore": "datasheet_vstore.png", "coldstart": "datasheet_coldstart.png"}
+
+    if args.only_sweeps:
+        points = read_sweeps(args.sweeps / "sweep.csv")
+        sweep_run = provenance(args.sweeps / "provenance.txt")
+        args.out.mkdir(parents=True, exist_ok=True)
+        sweep_plots(points, sweep_run, args.out, files)
+        print(f"{args.out}: sweep plots of {run_text(sweep_run)}, no datasheet")
+        return
+
+    if args.values is None or not args.values_run.strip() or not args.values_commit.strip():
+        raise DatasheetError("the datasheet needs --values with the command and commit of the run that wrote it")
 
     # every input is read before anything is written
     specs = spec_rows(args.limits, args.config)
@@ -445,11 +469,8 @@ def main(argv=None):
     layout_run = layout_commit(args.layout)
 
     args.out.mkdir(parents=True, exist_ok=True)
-    files = {"pce": "datasheet_pce.png", "vstore": "datasheet_vstore.png", "coldstart": "datasheet_coldstart.png"}
-    sweep_plot(points, PCE_LOAD_OHM, 4, f"PCE into {PCE_LOAD_OHM / 1e3:g} kOhm (%)", args.out / files["pce"])
-    sweep_plot(points, VSTORE_LOAD_OHM, 3, f"store voltage into {VSTORE_LOAD_OHM / 1e3:g} kOhm (V)",
-               args.out / files["vstore"])
-    records_plot(records, args.out / files["coldstart"])
+    sweep_plots(points, sweep_run, args.out, files)
+    records_plot(records, plot_title(records_run, "model"), args.out / files["coldstart"])
     pictures = dict(files, layout=relative(args.layout, args.out))
     text = document(specs, corners, values, values_run, points, sweep_run, records, records_run, pictures, layout_run)
     (args.out / "datasheet.md").write_text(text)

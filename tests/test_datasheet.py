@@ -132,3 +132,14 @@ def test_datasheet_names_runs_and_marks_unconverged_points(tmp_path):
         assert f"| {name} |" in text
     for name in ("datasheet_pce.png", "datasheet_vstore.png", "datasheet_coldstart.png"):
         assert matplotlib.image.imread(tmp_path / name).shape[:2] == (400, 600)
+
+
+def test_sweep_plots_alone_write_no_datasheet(tmp_path):
+    datasheet.main(["--only-sweeps", "--sweeps", str(CASES / "sweeps"), "--out", str(tmp_path)])
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["datasheet_pce.png", "datasheet_vstore.png"]
+
+
+def test_datasheet_without_values_run_fails(tmp_path):
+    with pytest.raises(SystemExit, match="command and commit"):
+        datasheet.main(["--values", str(CASES / "values.csv"), "--values-run", "signoff run signoff/ribar.toml",
+                        "--sweeps", str(CASES / "sweeps"), "--records", str(CASES / "records"), "--out", str(tmp_path)])

@@ -1,6 +1,7 @@
 """Product datasheet from a whole sign-off run, the sweeps and the model's records (make datasheet)."""
 
 import argparse
+import collections
 import csv
 import math
 import os
@@ -36,6 +37,9 @@ SOURCES = {
 STYLE = {"tt": ("tab:blue", "o"), "ss_cold": ("tab:green", "s"), "ff_hot": ("tab:red", "^")}
 FIGURE_SIZE = (6, 4)
 DPI = 100
+
+
+Point = collections.namedtuple("Point", "target delivered load vstore pce converged residual drift")
 
 
 class DatasheetError(SystemExit):
@@ -93,7 +97,7 @@ def flag(text, where):
 
 
 def read_sweeps(path):
-    """Sweep points by corner: [(target_dbm, pdel_dbm, load_ohm, vstore_v, pce_pct, converged)]."""
+    """Sweep points by corner, in dBm, ohm, V, %, mV."""
     points = {}
     for index, row in enumerate(read_table(path, SWEEP_COLUMNS), start=2):
         where = f"{path} line {index}"
@@ -105,13 +109,16 @@ def read_sweeps(path):
         load = number(row["load_ohm"], where)
         vstore = number(row["vstore_v"], where)
         pce = number(row["pce_pct"], where)
+        residual = number(row["residual_pct"], where)
+        drift = number(row["drift_mv"], where)
         if math.isnan(delivered) and not converged:
             delivered = target  # no power reached the pins to measure: drawn at the target
-        if not all(math.isfinite(value) for value in (target, delivered, load, vstore, pce)):
+        if not all(math.isfinite(value) for value in (target, delivered, load, vstore, pce, residual, drift)):
             raise DatasheetError(f"{where}: a figure is not finite")
-        points.setdefault(row["corner"], []).append((target, delivered, load, vstore, pce, converged))
+        point = Point(target, delivered, load, vstore, pce, converged, residual, drift)
+        points.setdefault(row["corner"], []).append(point)
     for corner in CORNERS:
-        loads = {point[2] for point in points.get(corner, [])}
+        loads = {point.load for point in points.get(corner, [])}
         for load in (PCE_LOAD_OHM, VSTORE_LOAD_OHM):
             if load not in loads:
                 raise DatasheetError(f"{path}: no point at {corner} into {load / 1e3:g} kOhm")
@@ -239,16 +246,16 @@ def characteristics(specs, values):
 
 # plots
 
-def sweep_plot(points, load_ohm, column, ylabel, title, path):
+def sweep_plot(points, load_ohm, figure_name, ylabel, title, path):
     figure, axes = plt.subplots(figsize=FIGURE_SIZE, dpi=DPI)
     axes.set_title(title, fontsize=8)
     labelled = False
     for corner in CORNERS:
         colour, marker = STYLE[corner]
-        chosen = sorted(point for point in points[corner] if point[2] == load_ohm)
-        axes.plot([point[1] for point in chosen], [point[column] for point in chosen],
+        chosen = sorted(point for point in points[corner] if point.load == load_ohm)
+        axes.plot([point.delivered for point in chosen], [getattr(point, figure_name) for point in chosen],
                   color=colour, marker=marker, label=corner)
-        missed = [(point[1], point[column]) for point in chosen if not point[5]]
+        missed = [(point.delivered, getattr(point, figure_name)) for point in chosen if not point.converged]
         if missed:
             axes.plot(*zip(*missed), linestyle="none", marker="x", markersize=12, markeredgewidth=2,
                       color="black", label=None if labelled else "search did not converge")
@@ -333,26 +340,30 @@ def corner_table(corners):
     return "\n".join(lines)
 
 
-def sweep_table(points, load_ohm, column, unit):
-    targets = sorted({point[0] for corner in CORNERS for point in points[corner] if point[2] == load_ohm})
+def sweep_table(points, load_ohm, figure_name, unit):
+    targets = sorted({point.target for corner in CORNERS for point in points[corner] if point.load == load_ohm})
     lines = ["| Delivered power, target (dBm) | " + " | ".join(f"{corner} ({unit})" for corner in CORNERS) + " |",
              "|---|" + "---|" * len(CORNERS)]
     for target in targets:
         cells = []
         for corner in CORNERS:
-            here = [point for point in points[corner] if point[2] == load_ohm and point[0] == target]
+            here = [point for point in points[corner] if point.load == load_ohm and point.target == target]
             if not here:
                 cells.append("not run")
                 continue
             point = here[0]
-            cells.append(f"{point[column]:.3g}" + ("" if point[5] else " (not converged)"))
+            text = f"{getattr(point, figure_name):.3g}"
+            if not point.converged:
+                text += (f" (not converged at {point.delivered:.2f} dBm: residual {point.residual:.2g}%, "
+                         f"drift {point.drift:.2g} mV)")
+            cells.append(text)
         lines.append(f"| {target:g} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 
 def convergence_text(points, load_ohm):
-    chosen = [point for corner in CORNERS for point in points[corner] if point[2] == load_ohm]
-    missed = sum(1 for point in chosen if not point[5])
+    chosen = [point for corner in CORNERS for point in points[corner] if point.load == load_ohm]
+    missed = sum(1 for point in chosen if not point.converged)
     if not missed:
         return f"Every one of the {len(chosen)} searches converged."
     return (f"{missed} of the {len(chosen)} searches did not converge. Such a point is drawn with a black cross "
@@ -369,8 +380,8 @@ def plot_title(run, source):
 
 def sweep_plots(points, sweep_run, out, files):
     title = plot_title(sweep_run, EXTRACTED)
-    sweep_plot(points, PCE_LOAD_OHM, 4, f"PCE into {PCE_LOAD_OHM / 1e3:g} kOhm (%)", title, out / files["pce"])
-    sweep_plot(points, VSTORE_LOAD_OHM, 3, f"store voltage into {VSTORE_LOAD_OHM / 1e3:g} kOhm (V)", title,
+    sweep_plot(points, PCE_LOAD_OHM, "pce", f"PCE into {PCE_LOAD_OHM / 1e3:g} kOhm (%)", title, out / files["pce"])
+    sweep_plot(points, VSTORE_LOAD_OHM, "vstore", f"store voltage into {VSTORE_LOAD_OHM / 1e3:g} kOhm (V)", title,
                out / files["vstore"])
 
 
@@ -416,9 +427,9 @@ def document(specs, corners, values, values_run, points, sweep_run, records, rec
         characteristics(specs, values), "",
         "## Typical characteristics", "",
         f"![PCE against delivered power]({pictures['pce']})", "", pce, "",
-        sweep_table(points, PCE_LOAD_OHM, 4, "%"), "",
+        sweep_table(points, PCE_LOAD_OHM, "pce", "%"), "",
         f"![Store voltage against delivered power]({pictures['vstore']})", "", vstore, "",
-        sweep_table(points, VSTORE_LOAD_OHM, 3, "V"), "",
+        sweep_table(points, VSTORE_LOAD_OHM, "vstore", "V"), "",
         f"![Cold-start time against available power]({pictures['coldstart']})", "", coldstart, "",
         "## Layout", "",
         f"![Rectifier layout]({pictures['layout']})", "",

@@ -126,7 +126,7 @@ def test_datasheet_names_runs_and_marks_unconverged_points(tmp_path):
     assert "`test case written by hand, not a run` at commit 2222222" in text
     assert "Every one of the 6 searches converged." in text
     assert "1 of the 6 searches did not converge" in text
-    assert "| -10 | 1.72 | 1.78 (not converged) | 1.6 |" in text
+    assert ("| -10 | 1.72 | 1.78 (not converged at -9.71 dBm: residual 2.5%, drift 1.8 mV) | 1.6 |") in text
     assert "Hollow markers above the dotted line mark the 2 runs in which pg did not rise." in text
     for name in specs():
         assert f"| {name} |" in text

@@ -7,7 +7,7 @@ from ribar.benches import sweep
 
 
 def test_start_voltage_and_its_bounds():
-    assert sweep.start_voltage(-10, 20e3) == pytest.approx(math.sqrt(0.6 * 1e-4 * 20e3))
+    assert sweep.start_voltage(-10, 20e3) == pytest.approx(math.sqrt(0.25 * 1e-4 * 20e3))
     assert sweep.start_voltage(-5, 100e3) == sweep.PRECHARGE_MAX_V
     assert sweep.start_voltage(-40, 20e3) == sweep.PRECHARGE_MIN_V
 
@@ -43,3 +43,8 @@ def test_header_alone_fails(tmp_path):
 def test_unconverged_point_is_kept(tmp_path):
     write(tmp_path, "tt", ",".join(sweep.COLUMNS) + "\ntt,-5,-5.3,100000,1.79,20,0,3.1,2.0,30\n")
     assert sweeps.corner_points("tt", tmp_path)[0]["converged"] == "0"
+
+
+def test_store_on_the_clamp_steers_by_the_whole_run_first():
+    assert [name for _, name in sweep.steerings(1.55)] == ["whole", "window"]
+    assert [name for _, name in sweep.steerings(0.8)] == ["window", "whole"]

@@ -3,6 +3,11 @@
 Each point is the pce bench's search at another power and load: PCE into 20 kOhm and the store
 voltage into 100 kOhm on the store. The points go to sweep.csv in the run folder, unconverged
 searches included, and no row of the specification reads them.
+
+The search steers by the window's current or, where the store sits on the clamp, by the whole
+run (as in the stress bench). Which one a point needs is not known beforehand, so we start with
+the one that the previous point's store level suggests and, should it not converge, run the
+other. An unconverged point keeps the figures of the first search.
 """
 
 import csv
@@ -17,22 +22,41 @@ LOADS_OHM = (20e3, 100e3)
 COLUMNS = ("corner", "target_dbm", "pdel_dbm", "load_ohm", "vstore_v", "pce_pct",
            "converged", "residual_pct", "drift_mv", "runs")
 
-# A store this high sits on the clamp, whose sense node lags the store; the stress bench steers
-# those searches by the whole run at any distance, and so do we.
+# above this the next point's store is likely on the clamp
 CLAMP_V = 1.4
 PRECHARGE_MIN_V = 0.1
 PRECHARGE_MAX_V = 1.7
-EFFICIENCY_GUESS = 0.6
+
+# Start below the store's level, as the pce, vout and pce20 benches do, at a quarter of the
+# delivered power across the load. Started above its level, the -20 dBm search into 100 kOhm at
+# tt did not converge.
+START_SHARE = 0.25
 
 
 def start_voltage(power_dbm, load_ohm):
-    """Store level that 60% of the delivered power would hold across the load."""
     watts = 10 ** ((power_dbm - 30) / 10)
-    return min(max(math.sqrt(EFFICIENCY_GUESS * watts * load_ohm), PRECHARGE_MIN_V), PRECHARGE_MAX_V)
+    return min(max(math.sqrt(START_SHARE * watts * load_ohm), PRECHARGE_MIN_V), PRECHARGE_MAX_V)
 
 
 def label(power_dbm, load_ohm):
     return f"r{load_ohm / 1e3:g}k_m{-power_dbm:g}dbm"
+
+
+def steerings(previous_v):
+    """Swing shares to try, in order: 0 steers by the whole run at any distance."""
+    whole, window = (0.0, "whole"), (steady.SWING_SHARE, "window")
+    return (whole, window) if previous_v >= CLAMP_V else (window, whole)
+
+
+def operating_point(power, load, previous_v):
+    first = None
+    for share, name in steerings(previous_v):
+        point, _ = steady.solve(steady.ribar_top(), power, load, start_voltage(power, load),
+                                f"{label(power, load)}_{name}", swing_share=share)
+        if point.converged:
+            return point, name
+        first = first or (point, name)
+    return first
 
 
 def point_row(corner, power_dbm, load_ohm, point):
@@ -60,13 +84,12 @@ def main():
     for load in chosen("load_ohm", LOADS_OHM):
         previous_v = 0.0
         for power in chosen("power_dbm", POWERS_DBM):
-            share = 0.0 if previous_v >= CLAMP_V else steady.SWING_SHARE
-            point, _ = steady.solve(steady.ribar_top(), power, load, start_voltage(power, load),
-                                    label(power, load), swing_share=share)
+            point, steering = operating_point(power, load, previous_v)
             row = point_row(corner, power, load, point)
             rows.append(row)
             previous_v = float(row["vstore_v"])
-            print(f"* {label(power, load)}: " + ", ".join(f"{key} {row[key]}" for key in COLUMNS[2:]))
+            print(f"* {label(power, load)}, steered by the {steering}: "
+                  + ", ".join(f"{key} {row[key]}" for key in COLUMNS[2:]))
             sys.stdout.flush()
 
     with open(folder / "sweep.csv", "w", newline="") as handle:

@@ -54,7 +54,7 @@ crossings: netlists layout
 clean:
 	rm -rf build
 
-# operating points against delivered power at each corner, outside CI
+# operating points against delivered power at each corner, outside CI (68 min wall)
 # The corners run side by side, one ngspice each, so three cores are busy.
 .PHONY: sweeps
 SWEEP_CORNERS := tt ss_cold ff_hot

@@ -63,7 +63,14 @@ def provenance(path):
         found[key.strip()] = value.strip()
     if set(found) != {"command", "commit"}:
         raise DatasheetError(f"{path}: needs a command line and a commit line")
+    repeatable(found["commit"], path)
     return found
+
+
+def repeatable(commit, where):
+    """A figure must name a run that anyone can repeat, which a run on uncommitted changes is not."""
+    if commit.endswith("-dirty"):
+        raise DatasheetError(f"{where}: commit {commit} had uncommitted changes; rerun from a clean tree")
 
 
 def number(text, where):
@@ -263,7 +270,9 @@ def sweep_plot(points, load_ohm, figure_name, ylabel, title, path):
     axes.set_xlabel("delivered power (dBm)")
     axes.set_ylabel(ylabel)
     axes.grid(True, alpha=0.3)
-    axes.legend()
+    handles, labels = axes.get_legend_handles_labels()
+    order = sorted(range(len(labels)), key=lambda index: labels[index] not in CORNERS)
+    axes.legend([handles[index] for index in order], [labels[index] for index in order])
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
@@ -370,12 +379,16 @@ def convergence_text(points, load_ohm):
             "and gives the figures of its search's last run.")
 
 
+def short(commit):
+    return commit[:7] if len(commit) == 40 else commit
+
+
 def run_text(run):
-    return f"`{run['command']}` at commit {run['commit']}"
+    return f"`{run['command']}` at commit {short(run['commit'])}"
 
 
 def plot_title(run, source):
-    return f"{run['command']} at commit {run['commit']}, {source}"
+    return f"{run['command']} at commit {short(run['commit'])}, {source}"
 
 
 def sweep_plots(points, sweep_run, out, files):
@@ -397,8 +410,11 @@ def layout_commit(picture):
 def document(specs, corners, values, values_run, points, sweep_run, records, records_run, pictures, layout_run):
     pce = (f"PCE into {PCE_LOAD_OHM / 1e3:g} kOhm on the store against delivered power. "
            f"From {run_text(sweep_run)}, simulated on the {EXTRACTED_LONG}. "
-           "Each point is the steady-state operating point that the pce bench's search finds "
-           "(net store current within 1% of the load current, delivered power within 0.1 dB of the target). "
+           "Each point is the steady-state operating point that the pce bench's search finds, with the net "
+           "store current within 1% of the load current, the rectifier's cycle-averaged levels settled within "
+           "1 mV and the delivered power within 0.1 dB of the target. The search steers by the window's "
+           "current or, where the store sits on the clamp, by the whole run, and a point is unconverged only "
+           "when neither converged. "
            + convergence_text(points, PCE_LOAD_OHM))
     vstore = (f"Store voltage into {VSTORE_LOAD_OHM / 1e3:g} kOhm on the store against delivered power, from the same "
               f"run ({run_text(sweep_run)}, {EXTRACTED_LONG}) and the same search. "
@@ -464,6 +480,7 @@ def main(argv=None):
 
     if args.values is None or not args.values_run.strip() or not args.values_commit.strip():
         raise DatasheetError("the datasheet needs --values with the command and commit of the run that wrote it")
+    repeatable(args.values_commit.strip(), "--values-commit")
 
     # every input is read before anything is written
     specs = spec_rows(args.limits, args.config)

@@ -143,3 +143,10 @@ def test_datasheet_without_values_run_fails(tmp_path):
     with pytest.raises(SystemExit, match="command and commit"):
         datasheet.main(["--values", str(CASES / "values.csv"), "--values-run", "signoff run signoff/ribar.toml",
                         "--sweeps", str(CASES / "sweeps"), "--records", str(CASES / "records"), "--out", str(tmp_path)])
+
+
+def test_run_on_uncommitted_changes_fails(tmp_path):
+    folder = inputs(tmp_path)
+    (folder / "records/provenance.txt").write_text("command: make records\ncommit: 1234567-dirty\n")
+    with pytest.raises(SystemExit, match="uncommitted"):
+        run(folder, tmp_path / "out")

@@ -27,9 +27,7 @@ CLAMP_V = 1.4
 PRECHARGE_MIN_V = 0.1
 PRECHARGE_MAX_V = 1.7
 
-# Start below the store's level, as the pce, vout and pce20 benches do, at a quarter of the
-# delivered power across the load. Started above its level, the -20 dBm search into 100 kOhm at
-# tt did not converge.
+# start below the store's level, as the pce, vout and pce20 benches do
 START_SHARE = 0.25
 
 

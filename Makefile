@@ -58,3 +58,30 @@ records: netlists layout
 
 clean:
 	rm -rf build
+
+# operating points against delivered power at each corner, outside CI (68 min wall)
+# The corners run side by side, one ngspice each, so three cores are busy.
+.PHONY: sweeps
+SWEEP_CORNERS := tt ss_cold ff_hot
+sweeps: netlists layout
+	@mkdir -p build/sweeps
+	@commit=$$(git rev-parse HEAD)$$(test -z "$$(git status --porcelain)" || echo -dirty); \
+	start=$$(date +%s); pids=""; \
+	for corner in $(SWEEP_CORNERS); do \
+		signoff sim $(CONFIG) sweep --corner $$corner --out build/sweeps/$$corner > build/sweeps/$$corner.log 2>&1 & \
+		pids="$$pids $$!"; \
+	done; \
+	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
+	echo "sweeps: $$(( $$(date +%s) - start )) s wall"; \
+	test $$failed = 0 || { echo "sweeps: a corner failed, see build/sweeps/*.log"; exit 1; }; \
+	$(PYTHON) -m ribar.sweeps $$commit
+
+# datasheet from a whole sign-off run, the sweeps and the model's records; it builds none of them
+# make datasheet VALUES_COMMIT=554b0b0 [VALUES=... VALUES_RUN="..."]
+.PHONY: datasheet
+VALUES ?= build/signoff/ribar/spec/values.csv
+VALUES_RUN ?= signoff run $(CONFIG)
+VALUES_COMMIT ?=
+datasheet:
+	@test -n "$(VALUES_COMMIT)" || { echo "datasheet: give VALUES_COMMIT, the commit that the values run was made from"; exit 1; }
+	$(PYTHON) -m ribar.datasheet --values $(VALUES) --values-run "$(VALUES_RUN)" --values-commit $(VALUES_COMMIT)

@@ -88,6 +88,8 @@ netgen, KLayout and `signoff` must be on the path. These commands do the work:
     make test         # netlists the leaf schematics and runs the measurement code's tests
     make crossings    # each block's shortest bench at the crossed corners, outside CI; writes doc/crossings.rst
     make records      # fits the model at every corner, then its long records; writes doc/records.rst
+    make sweeps       # PCE and store voltage against delivered power at every corner, about an hour
+    make datasheet VALUES_COMMIT=...   # doc/datasheet.md from a whole sign-off run, the sweeps and the records
 
 `make coldstart` prints a progress line while ngspice runs (one to three minutes) and then the
 figures of the run. Its plot shows the store, pg and the load rail.

@@ -248,6 +248,64 @@ Dividers with large gate loads divide a ramp wrongly
    read 0.46 of the store where the static ratio is 0.5. Fix: smaller gates on the divider,
    wider elements (W = 20 um, L = 0.5 um) and 0.2 pF MIMs.
 
+A faster loop still misses the fast ramp
+   The fourth attempt kept the third round's loop (reference on the loop's own diode, PTAT
+   strings of nfet_01v8_lvt) and went after its slow nodes. The loop runs at about 65 nA a branch
+   at tt, with lvt PMOS mirrors of W = 3.6 um, L = 8 um and loop diodes of nfet_01v8 at
+   W = 1.1 um and 19.2 um, L = 2 um (k = 16). The strings' gate node is set by two stacked
+   diode-connected lvt devices (W = 0.42 um, L = 2 um) on a half-size mirror, in place of the
+   eight-device L = 20 um diode string, and a 0.5 pF MIM from pb to the store limits the start-up
+   overshoot. A follower for the gate node was not built, because its gate would sit a threshold
+   above the 0.8 V gate node, which is above the store at the ff_hot falling threshold. The
+   divider elements are W = 8 um, L = 2 um, so they carry four times the current of the same
+   area, with 1 pF MIMs across them. The comparator pair is W = L = 2 um, and the tail and sink
+   are L = 6 um.
+
+   The divider taught us one thing worth keeping. With the well-compensation MIMs tied to the
+   store, the tap read 0.65 to 0.75 of the store on the 0.2 V/us fall with pg high (tt), where
+   the static ratio is 0.6. Once the switched element shorts the top of the network, MIMs from
+   the store no longer compensate the inner nodes, and the comparator's input gate loaded the
+   tap as well. Tying the compensation MIMs to the switched node (n5) instead, with one more MIM
+   from n5 to the store, makes the same network right with pg high and low. That change and the
+   smaller pair took the release at tt from 0.99 us to 0.52 us, and in the final candidate the
+   tap reads 0.599 to 0.602 of the store along that fall at ff_hot.
+
+   The candidate's figures come from ``signoff sim CONFIG detector --corner C --samples 30``,
+   where CONFIG includes the locked limits, lists the candidate netlist in place of the schematic
+   and adds the four crossed corners. The bench is at commit 951c4a6, the figures are from the
+   schematic, and the candidate netlist is not committed.
+
+   ======= ======= ======= ====== ======= ========= ====== =============== ===== ===============
+   Corner  Rise    Fall    Hyst.  Release First pg  Idd    Rise, 30        Sigma Fall, 30
+           (V)     (V)     (mV)   (us)    (V)       (nA)   samples (V)     (mV)  samples (V)
+   ======= ======= ======= ====== ======= ========= ====== =============== ===== ===============
+   tt      1.209   0.995   214    0.41    1.797     290    1.164 to 1.287  24.9  0.957 to 1.064
+   ss_cold 1.281   1.059   222    0.33    1.798     309    1.238 to 1.350  23.3  1.019 to 1.128
+   ff_hot  1.057   0.875   182    0.56    1.796     362    0.997 to 1.133  30.9  0.834 to 0.939
+   sf_cold 1.140   0.946   194    0.25    1.797     287    1.097 to 1.207  22.7  0.909 to 1.008
+   sf_hot  1.007   0.824   183    0.45    1.797     177    0.956 to 1.071  25.6  0.781 to 0.890
+   fs_cold 1.313   1.119   195    0.40    1.797     402    1.265 to 1.438  32.2  1.082 to 1.189
+   fs_hot  1.175   1.007   168    0.58    1.797     645    1.127 to 1.247  23.1  0.968 to 1.076
+   ======= ======= ======= ====== ======= ========= ====== =============== ===== ===============
+
+   Every nominal rising threshold is inside 1.0 to 1.35 V, every sample inside 0.85 to 1.55 V, the
+   hysteresis is at least 134 mV in every sample, pg stays at or below 0.056 V on the ramps, and
+   the current at tt is 290 nA. The attempt still fails on four rows. On the 1 V/us ramp pg first
+   rises in the 1.8 V hold at every corner. At tt the loop starts only when the store passes about
+   1.4 V, overshoots (the reference reaches 1.64 V) and takes about 1 us to settle. With the loop
+   settled at 0.9 V before a 1 V/us ramp (hand deck), pg still rose at 1.50 V (tt), 1.60 V
+   (ss_cold) and 1.40 V (ff_hot), so about 0.3 us is lost after the crossing even with a settled
+   reference. The sigma is 30.9 mV at ff_hot, the falling threshold reaches 1.189 V in one fs_cold
+   sample, and the release takes 0.56 us at ff_hot and 0.58 us at fs_hot. A tail and sink of
+   L = 4 um gave 0.46 and 0.48 us there, but 335 nA at tt. Much of the comparator's delay comes
+   from its lvt PMOS load mirror (W = 4 um, L = 8 um), whose gates add up to about 0.5 pF. A
+   W = L = 1 um load brought the release to 0.45 us or less at every corner at 290 nA, but raised the
+   sigma to 33.7 mV at tt and 38.4 mV at ff_hot. The start-up also rests on the store's edge
+   through a 9 um2 MIM. With the injector lengthened to L = 16 um, pg rose at 0.66 to 0.76 V at
+   tt, ff_hot, sf_hot and fs_cold (nominal bench), which we did not trace further. This is the
+   fourth recorded attempt at a store-independent reference, and the first cut stays in the
+   product with its misses listed.
+
 Bench parameters
    signoff defines vdd before the deck, so ``alterparam`` on a parameter set from {vdd} failed
    after ``reset``. The bench now uses ``.csparam``.

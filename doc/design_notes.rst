@@ -32,8 +32,8 @@ Large gate coupling capacitors raise the gate level
    the PCE fell below the plain cell. 70 fF fixed it, and 30 fF starved the gates (70.0%).
 
 The off-half gate drive budget is not met
-   The largest off-half |Vgs| of a main device at ff, 70 C, store 1.8 V is 0.39 to 0.59 V, against a
-   threshold of about 0.30 V there, so the 100 mV margin of the plan is missed. Meeting it would
+   The largest off-half gate-source voltage of a main device at ff, 70 C, store 1.8 V is 0.39 to
+   0.59 V, against a threshold of about 0.30 V there, so the 100 mV margin of the plan is missed. Meeting it would
    need four gate nodes or stronger attenuation, which costs efficiency at low power.
 
 The stage and the pair do not beat the plain cell

@@ -477,6 +477,13 @@ The model's pg rose late and held the store at its threshold
    1 V/us ramp, and pg, the switch and the choice of threshold follow the state through a step at
    one half that is 0.01 wide, as the detector's logic does.
 
+The planted clamp slip ran the model bench past its time limit
+   The transistor charges ran for up to 40 us per 10 pF while waiting for 0.92 V. With the clamp
+   slip at ff_hot the store settles near 0.92 V and never gets there, so the 30 pF charge ran the
+   whole circuit for 120 us and the bench would have passed its 20 minutes, which counts as a
+   crash, not a catch. Fix: a charge stops after 1.5 us per 10 pF, about four times what a clean
+   charge takes, and a charge that never reaches 0.9 V gives no charge time.
+
 Kit
 ---
 

@@ -29,6 +29,9 @@ COLDSTART_DBM = -12.0
 CHARGE_FROM_V, CHARGE_TO_V = 0.6, 0.9
 FIT_LOAD_F, COMPARE_LOAD_F = 30e-12, 10e-12
 MODEL_STOP_S = 100e-6
+# a transistor charge takes about 0.35 us per 10 pF at -12 dBm; a store held below 0.9 V by a
+# faulty clamp must not run the whole circuit for long
+CHARGE_STOP_PER_10PF_S = 1.5e-6
 WORKERS = 3
 TRIP_MARGIN_V = 0.03
 RAMP_V_PER_S = 1e6
@@ -151,7 +154,7 @@ class Bench:
     # transistor charge of a plain capacitor at -12 dBm available
 
     def transistor_charge(self, capacitance):
-        stop = 40 * capacitance / 10e-12 * 1e-6
+        stop = capacitance / 10e-12 * CHARGE_STOP_PER_10PF_S
         lines = self.preamble(f"transistor charge of {capacitance * 1e12:g} pF") + self.drive(COLDSTART_DBM)
         lines += ["xrect rf_p rf_n vstore 0 rectifier", "xclamp vstore 0 clamp", "xdet vstore pg 0 detector",
                   "cpg pg 0 10f", f"cload vstore 0 {capacitance:g}",

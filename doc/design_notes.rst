@@ -482,7 +482,11 @@ The planted clamp slip ran the model bench past its time limit
    slip at ff_hot the store settles near 0.92 V and never gets there, so the 30 pF charge ran the
    whole circuit for 120 us and the bench would have passed its 20 minutes, which counts as a
    crash, not a catch. Fix: a charge stops after 1.5 us per 10 pF, about four times what a clean
-   charge takes, and a charge that never reaches 0.9 V gives no charge time.
+   charge takes, and a charge that never reaches 0.9 V gives no charge time. The next CI run
+   (commit b6026ea) then stopped the bench in the same fault at ff_hot, where ngspice's measure of
+   the 0.9 V crossing failed after the store's peak had passed 0.9 V. The crossings are now found
+   in Python from the written waveform, and that fault run gives t_pg_us = 100 at ff_hot
+   (``signoff sim signoff/ribar.toml model --corner ff_hot`` on a patched copy).
 
 Kit
 ---

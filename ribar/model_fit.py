@@ -208,6 +208,25 @@ def fit_switch(v_store, v_rail, current):
 
 # charge time and the stages' internal charge
 
+def charge_span(t, v, v_from, v_to):
+    """First rise through v_from and the first rise through v_to after it, or None if the store never gets there."""
+    t, v = _checked(t, v)
+    if len(t) < 2 or np.any(np.diff(t) < 0):
+        raise FitError("a charge run needs time running forward")
+
+    def first_rise(level, after):
+        above = v > level
+        edges = np.nonzero(~above[:-1] & above[1:] & (t[1:] >= after))[0]
+        if not len(edges):
+            return None
+        n = edges[0]
+        return float(t[n] + (level - v[n]) / (v[n + 1] - v[n]) * (t[n + 1] - t[n]))
+
+    start = first_rise(v_from, t[0])
+    end = None if start is None else first_rise(v_to, start)
+    return None if end is None else (start, end)
+
+
 def charge_integral(net_current, v_from, v_to, steps=2000):
     """Integral of dV / I over the span; the net current must stay positive there."""
     v = np.linspace(v_from, v_to, steps + 1)

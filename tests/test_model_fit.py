@@ -107,3 +107,12 @@ def test_model_card_lists_every_parameter_and_refuses_nan():
     assert "+ tau=2e-07" in card and "+ vth_rise=1.2" in card
     with pytest.raises(model_fit.FitError):
         model_fit.model_card("ribar", {"tau": float("nan")})
+
+
+def test_charge_span_of_a_ramp_and_of_a_store_that_stalls():
+    t = np.linspace(0, 1e-6, 1001)
+    span = model_fit.charge_span(t, 1e6 * t, 0.6, 0.9)
+    assert span[0] == pytest.approx(0.6e-6) and span[1] == pytest.approx(0.9e-6)
+    assert model_fit.charge_span(t, np.minimum(1e6 * t, 0.88), 0.6, 0.9) is None
+    with pytest.raises(model_fit.FitError):
+        model_fit.charge_span(t[::-1], 1e6 * t, 0.6, 0.9)

@@ -162,20 +162,15 @@ class Bench:
                   f"stop when v(vstore) > {CHARGE_TO_V + 0.02:g}",
                   f"tran 20p {stop:.6g} 0 20p uic",
                   "let pin = v(rf_p)*i(vmeter_p) + v(rf_n)*i(vmeter_n)",
-                  "meas tran vmax max v(vstore)",
-                  "let reached = vmax > " + f"{CHARGE_TO_V:g}",
-                  "let t_from = 0", "let t_to = 0", "let pdel = 0",
-                  "if reached",
-                  f"  meas tran t_from when v(vstore)={CHARGE_FROM_V:g} rise=1",
-                  f"  meas tran t_to when v(vstore)={CHARGE_TO_V:g} rise=1",
-                  "  meas tran pdel avg pin from=t_from to=t_to",
-                  "end",
-                  "print reached t_from t_to pdel", ".endc", ".end"]
-        output = ngspice(self.folder / f"charge{capacitance * 1e12:.0f}p", "\n".join(lines) + "\n")
-        values = printed(output, ["reached", "t_from", "t_to", "pdel"])
-        if not values["reached"]:
+                  "write charge.raw v(vstore) pin", ".endc", ".end"]
+        folder = self.folder / f"charge{capacitance * 1e12:.0f}p"
+        ngspice(folder, "\n".join(lines) + "\n")
+        plot = rawfile.last(folder / "charge.raw")
+        t = rawfile.vector(plot, "time")
+        span = model_fit.charge_span(t, rawfile.vector(plot, "vstore"), CHARGE_FROM_V, CHARGE_TO_V)
+        if span is None:
             return None
-        return values["t_to"] - values["t_from"], values["pdel"]
+        return span[1] - span[0], measure.mean(t, rawfile.vector(plot, "pin"), *span)
 
     # the model itself
 
@@ -185,7 +180,7 @@ class Bench:
                  f"nmodel vstore pg rail 0 ribar pdel_dbm={pdel_dbm:.6g} en=1", load,
                  "rrail rail 0 100k", ".ic v(vstore)=0",
                  ".control", "pre_osdi ribar.osdi", "set num_threads=1",
-                 f"tran 1n {stop:.6g} 0 10n uic"] + measures + ["print " + " ".join(names), ".endc", ".end"]
+                 f"tran 1n {stop:.6g} 0 10n uic"] + measures + (["print " + " ".join(names)] if names else []) + [".endc", ".end"]
         return printed(ngspice(folder, "\n".join(lines) + "\n"), names)
 
 
@@ -342,17 +337,11 @@ def main():
 
 
 def model_charge(bench, label, card, pdel_dbm, capacitance):
-    values = bench.model_run(label, card, pdel_dbm, f"cload vstore 0 {capacitance:g}", 40 * capacitance / 10e-12 * 1e-6,
-                             ["meas tran vmax max v(vstore)",
-                              f"let reached = vmax > {CHARGE_TO_V:g}",
-                              "let t_model = 0",
-                              "if reached",
-                              f"  meas tran t_from when v(vstore)={CHARGE_FROM_V:g} rise=1",
-                              f"  meas tran t_to when v(vstore)={CHARGE_TO_V:g} rise=1",
-                              "  let t_model = t_to - t_from",
-                              "end"],
-                             ["reached", "t_model"])
-    return values["t_model"] if values["reached"] else None
+    bench.model_run(label, card, pdel_dbm, f"cload vstore 0 {capacitance:g}", 40 * capacitance / 10e-12 * 1e-6,
+                    ["write charge.raw v(vstore)"], [])
+    plot = rawfile.last(bench.folder / label / "charge.raw")
+    span = model_fit.charge_span(rawfile.vector(plot, "time"), rawfile.vector(plot, "vstore"), CHARGE_FROM_V, CHARGE_TO_V)
+    return None if span is None else span[1] - span[0]
 
 
 def model_coldstart(bench, card, pdel_dbm):

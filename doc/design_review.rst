@@ -67,6 +67,8 @@ First review
      - Internal-charge capacitance in the model, fitted from a 30 pF run.
      - ``model_agreement`` row (``model`` bench, ``charge_err_pct``). The bench prints the
        fitted capacitance (``c_int_pf``) and the 30 pF fit check beside it.
+       In the CI run of commit 0f3dd7e the model's 10 pF charge is within 1.64%, 8.78% and
+       0.92% of the transistors at tt, ss_cold and ff_hot (model against extracted rectifier).
    * - R7
      - A 10 kOhm rail at -5 dBm holds the store near the falling threshold, so the power loop
        cannot converge.

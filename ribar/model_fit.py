@@ -4,6 +4,8 @@ import math
 
 import numpy as np
 
+from . import measure
+
 P_REF_DBM = -15.0
 REVERSE = 10.0
 RECTIFIER_KEYS = ("isc_c0", "isc_c1", "isc_c2", "voc_c0", "voc_c1", "voc_c2", "droop_c0", "droop_c1", "droop_c2",
@@ -213,18 +215,11 @@ def charge_span(t, v, v_from, v_to):
     t, v = _checked(t, v)
     if len(t) < 2 or np.any(np.diff(t) < 0):
         raise FitError("a charge run needs time running forward")
-
-    def first_rise(level, after):
-        above = v > level
-        edges = np.nonzero(~above[:-1] & above[1:] & (t[1:] >= after))[0]
-        if not len(edges):
-            return None
-        n = edges[0]
-        return float(t[n] + (level - v[n]) / (v[n + 1] - v[n]) * (t[n + 1] - t[n]))
-
-    start = first_rise(v_from, t[0])
-    end = None if start is None else first_rise(v_to, start)
-    return None if end is None else (start, end)
+    starts = measure.crossings(t, v, v_from, "rise")
+    if not starts:
+        return None
+    ends = [when for when in measure.crossings(t, v, v_to, "rise") if when >= starts[0]]
+    return (starts[0], ends[0]) if ends else None
 
 
 def charge_integral(net_current, v_from, v_to, steps=2000):

@@ -13,8 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, rawfile
-from .benches.model import amplitude
+from . import measure, rawfile, steady
+from .benches.model import amplitude, compile_model, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build/records"
@@ -44,20 +44,6 @@ def provenance():
     return commit + ("-dirty" if dirty else "")
 
 
-def ngspice(folder, deck):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(output)
-    bad = [line for line in output.splitlines()
-           if line.strip().lower().startswith(("error", "fatal")) or "failed!" in line.lower()
-           or "timestep too small" in line.lower()]
-    if done.returncode != 0 or bad:
-        raise RecordError(f"ngspice failed in {folder}: {(bad or ['exit ' + str(done.returncode)])[0].strip()}")
-    return output
-
-
 class Corner:
     def __init__(self, fit_folder, corner):
         self.name = corner
@@ -68,6 +54,7 @@ class Corner:
         self.card = (self.fit / "model_card.sp").read_text()
         self.folder = OUT / corner
         self.folder.mkdir(parents=True, exist_ok=True)
+        self.osdi = None
         found = re.search(r"vth_rise=(\S+)", self.card)
         if not found:
             raise RecordError(f"{self.fit / 'model_card.sp'} has no vth_rise")
@@ -92,17 +79,18 @@ class Corner:
     def model_deck(self, title, pdel_dbm, load, stop, step="10n"):
         return "\n".join([f"* {title}", f'.include "{self.fit / "header.spice"}"', f'.include "{ROOT / "spice/store.sp"}"',
                           self.card.rstrip(), f"nmodel vstore pg rail 0 ribar pdel_dbm={pdel_dbm:.6g} en=1",
-                          "xstore vstore 0 store"] + load + [".ic v(vstore)=0", ".control", "pre_osdi ribar.osdi",
+                          "xstore vstore 0 store"] + load + [".ic v(vstore)=0", ".control", f"pre_osdi {self.model()}",
                           "set num_threads=1", f"tran {step} {stop:.6g} 0 {step} uic",
                           "write run.raw v(vstore) v(pg) v(rail)", ".endc", ".end"]) + "\n"
 
+    def model(self):
+        """The model compiled once for this corner's records."""
+        if self.osdi is None:
+            self.osdi = compile_model(self.folder / "ribar.osdi")
+        return self.osdi
+
     def run_model(self, label, deck):
         folder = self.folder / label
-        folder.mkdir(parents=True, exist_ok=True)
-        done = subprocess.run(["openvaf", str(ROOT / "model/ribar.va"), "-o", str(folder / "ribar.osdi")],
-                              capture_output=True, text=True)
-        if done.returncode != 0:
-            raise RecordError("openvaf failed: " + done.stderr.strip()[-300:])
         ngspice(folder, deck)
         return rawfile.last(folder / "run.raw")
 
@@ -249,6 +237,6 @@ def main(argv):
 if __name__ == "__main__":
     try:
         main(sys.argv)
-    except (RecordError, measure.MeasureError, rawfile.RawError) as error:
+    except (RecordError, steady.BenchError, measure.MeasureError, rawfile.RawError) as error:
         print(f"records: {error}", file=sys.stderr)
         sys.exit(1)

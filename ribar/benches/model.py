@@ -7,12 +7,10 @@ sets the internal-charge capacitance; the 10 pF one is only compared against.
 """
 
 import math
-import os
 import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
@@ -59,6 +57,14 @@ def ngspice(folder, deck):
     return output
 
 
+def compile_model(target):
+    """OpenVAF into target; every deck that loads it names it by its whole path."""
+    done = subprocess.run(["openvaf", str(ROOT / "model/ribar.va"), "-o", str(target)], capture_output=True, text=True)
+    if done.returncode != 0 or not target.exists():
+        raise steady.BenchError("openvaf failed: " + (done.stdout + done.stderr).strip()[-400:])
+    return target
+
+
 def printed(output, names):
     values = {}
     for name in names:
@@ -74,6 +80,7 @@ class Bench:
         files = steady.signoff_files()
         self.header, self.cells, self.folder = files["SIGNOFF_HEADER"], files["SIGNOFF_NETLIST"], files["SIGNOFF_DIR"]
         self.match = steady.match_values()
+        self.osdi = self.folder / "ribar.osdi"
 
     def preamble(self, title, *includes):
         lines = [f"* {title}", f'.include "{self.header}"', f'.include "{self.cells}"']
@@ -179,12 +186,12 @@ class Bench:
         lines = self.preamble(f"model: {label}", "spice/store.sp") + [card.rstrip(),
                  f"nmodel vstore pg rail 0 ribar pdel_dbm={pdel_dbm:.6g} en=1", load,
                  "rrail rail 0 100k", ".ic v(vstore)=0",
-                 ".control", "pre_osdi ribar.osdi", "set num_threads=1",
+                 ".control", f"pre_osdi {self.osdi}", "set num_threads=1",
                  f"tran 1n {stop:.6g} 0 10n uic"] + measures + (["print " + " ".join(names)] if names else []) + [".endc", ".end"]
         return printed(ngspice(folder, "\n".join(lines) + "\n"), names)
 
 
-def fit(bench, grid, blocks, ramps, charge30):
+def fit(grid, blocks, ramps, charge30):
     report = {}
 
     # rectifier, forward points only
@@ -283,21 +290,14 @@ def main():
         blocks, ramps = blocks.result(), ramps.result()
         charge30, charge10 = charges[FIT_LOAD_F].result(), charges[COMPARE_LOAD_F].result()
 
-    params, report = fit(bench, grid, blocks, ramps, charge30)
+    params, report = fit(grid, blocks, ramps, charge30)
     card = model_fit.model_card("ribar", params)
     (bench.folder / "model_card.sp").write_text(card)
     (bench.folder / "grid.csv").write_text("available_dbm,v,current_a,power_w,settle_a\n" + "".join(
         f"{r['available_dbm']:g},{r['v']:g},{r['current']:.6e},{r['power']:.6e},{r['settle']:.3e}\n" for r in grid))
 
-    # compile into every run folder that loads it
     pdel_cold = measure.dbm(coldstart_power(grid, params["vth_rise"]))
-    for label in ("coldstart", "charge10", "charge30"):
-        folder = bench.folder / label
-        folder.mkdir(parents=True, exist_ok=True)
-        done = subprocess.run(["openvaf", str(ROOT / "model/ribar.va"), "-o", str(folder / "ribar.osdi")],
-                              capture_output=True, text=True)
-        if done.returncode != 0 or not (folder / "ribar.osdi").exists():
-            raise steady.BenchError("openvaf failed: " + (done.stdout + done.stderr).strip()[-400:])
+    compile_model(bench.osdi)
 
     # 100 pF cold start at -12 dBm available
     cold = model_coldstart(bench, card, pdel_cold)

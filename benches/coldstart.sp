@@ -1,7 +1,6 @@
 RIBAR cold start from an empty store at -12 dBm available
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/clamp.spice
-.include ../build/xschem/detector.spice
 .include ../build/xschem/load_switch.spice
 .include ../spice/store.sp
 .include ../spice/ribar.sp

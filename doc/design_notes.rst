@@ -306,6 +306,24 @@ A faster loop still misses the fast ramp
    fourth recorded attempt at a store-independent reference, and the first cut stays in the
    product with its misses listed.
 
+The fourth candidate rests on estimated well loads and floating string nodes
+   Before the detector was drawn, the fourth candidate was run once more in the whole circuit
+   (``signoff sim signoff/ribar.toml BENCH --corner C`` on a scratch copy of commit b5942fd, with
+   the candidate netlist in place of the schematic's, schematic, not committed). Its divider
+   compensation MIMs are balanced against five 20 fF well estimates from the divider nodes to
+   vss, which a drawn cell cannot carry as ideal capacitors. Without them the tap leads the store
+   on the coarse ramp, and at tt the rising threshold fell from 1.209 V to 1.091 V and the
+   hysteresis from 214 mV to 95 mV, below its 100 mV row. So its figures depend on a well load
+   that only the extracted layout sets. On the -12 dBm cold start pg first rose at 1.500, 1.507
+   and 1.413 V (tt, ss_cold, ff_hot), inside the window, but the loop starts late on the rise and
+   the clamp headroom fell to -66, 46 and -144 mV. In the -5 dBm cold start of the stress bench
+   an inner node of the L = 20 um strings reached 7.04 V at ss_cold, and with a 128 fF MIM from
+   each of the five string nodes to vss the worst node moved to the loop diode's source, at 3.22 V
+   (ss_cold) and 3.40 V (tt), against the 1.95 V row. A slow start was fine: on a ramp from 0 V to
+   1.55 V in 1.3 ms (a scratch bench) the loop started and pg rose at 1.214, 1.282 and 1.060 V.
+   The first cut, whose reference bias is not a loop, is therefore the detector that is drawn,
+   and its misses stay listed.
+
 Bench parameters
    signoff defines vdd before the deck, so ``alterparam`` on a parameter set from {vdd} failed
    after ``reset``. The bench now uses ``.csparam``.

@@ -402,7 +402,12 @@ The clamp is redesigned without res_xhigh_po
    --corner C`` at commit d63a3ce, schematic): knee (2 uA) 1.554, 1.434 and 1.269 V, 140 uA at
    1.735, 1.636 and 1.511 V, for ss_cold, tt and ff_hot; leakage 0.36 uA at 1.40 V at ss_cold.
    The stress bench gave 1.872 V at ss_cold and 1.533 V at ff_hot (same commit, schematic).
-   Mismatch of the small native sink has not been run.
+   Under mismatch (``signoff sim signoff/ribar.toml clamp --corner C --samples 30`` at commit
+   0d8c0a2, schematic, 30 samples at each corner) the knee spreads over 12 mV at every corner
+   (sigma 2.7 to 2.9 mV: 1.428 to 1.440 V at tt, 1.547 to 1.559 V at ss_cold, 1.262 to 1.274 V
+   at ff_hot), the 140 uA level has a sigma of 3.1 mV, and the leakage near each threshold moves
+   by about 4% (sigma 15 nA at 1.15 V at tt, 11.8 nA at 1.40 V at ss_cold, 21 nA at 1.15 V at
+   ff_hot). The small native sink does not widen the clamp's spread.
 
 Load switch
 -----------

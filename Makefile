@@ -15,7 +15,7 @@ all: netlists layout
 netlists: $(NETLISTS) build/xschem/rectifier.spice
 
 # drawn cells, headless; the script runs Magic's DRC and fails on any error
-layout: build/layout/rectifier.gds
+layout: build/layout/rectifier.gds build/layout/detector.gds
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)

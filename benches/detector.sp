@@ -2,7 +2,6 @@
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/store.sp
-.include ../build/xschem/detector.spice
 
 .param vdd=1.2
 .csparam hold_level={vdd}

@@ -61,8 +61,8 @@ proc via {layers net x y} {
 
 # Devices
 # A MOS device is placed with its guard ring centred at (x, y), the gate contact on top and
-# the source and drain ends below; flip turns it upside down. Only the top gate contact is
-# drawn, so gate wires can leave downwards between the source and drain strips.
+# the source and drain ends below, and flip turns it upside down. Only the top gate contact
+# is drawn, so gate wires can leave downwards between the source and drain strips.
 proc place {name model x y flip args} {
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$model $name {*}$args
@@ -75,13 +75,14 @@ proc place {name model x y flip args} {
     select clear
 }
 
-proc mos {name model x y flip w l {nf 1} args} {
-    place $name $model $x $y $flip w $w l $l nf $nf topc 1 botc 0 {*}$args
+proc mos {name model x y flip args} {
+    set size [dict merge {nf 1} $args]
+    place $name $model $x $y $flip {*}$size topc 1 botc 0
     set kind [string index $model 0]
-    set ::device($name) [dict create kind $kind x $x y $y flip $flip w $w l $l nf $nf]
+    set ::device($name) [dict merge [dict filter $size key w l nf] [dict create kind $kind x $x y $y flip $flip]]
 }
 
-# A row of devices; x is the first centre. Neighbours of equal width share a guard ring strip.
+# A row of devices, with x the first centre. Neighbours of equal width share a guard ring strip.
 # Rings of unequal height must not overlap in Magic, so those are set 0.3 um apart.
 proc row {x y flip devices} {
     set previous 0
@@ -93,7 +94,7 @@ proc row {x y flip devices} {
             set gap [expr {$w == $height ? -0.17 : 0.3}]
             set x [expr {$x + $previous + $half + $gap}]
         }
-        mos $name $model $x $y $flip $w $l 1 {*}[lrange $entry 4 end]
+        mos $name $model $x $y $flip w $w l $l {*}[lrange $entry 4 end]
         set previous $half
         set height $w
     }
@@ -145,8 +146,8 @@ proc dummy {name} {
     jumper $name r
 }
 
-# Wiring: a metal2 track at height y, a metal1 stub and via1 from every pin, a via2 at every
-# metal3 spine listed in landings, and plain metal2 reach to any x in extra.
+# A metal2 track at height y, with a metal1 stub and via1 from every pin, a via2 at every
+# metal3 spine listed in landings, and plain metal2 reach to every x in extra
 proc track {net y pins {landings {}} {extra {}}} {
     set xs [concat $landings $extra]
     foreach spec $pins {
@@ -193,6 +194,8 @@ spine vstore $vstore_x -0.5 67.1 0.8
 # MD1..MD8 as two 20 um fingers each, every one in its own n-well tied to its source, with a
 # dummy at each end. Sources are strapped in metal2 at +4, drains at -4, and each source strap
 # drops to the next element's drain strap in the gap between the wells.
+# Each well puts about 11 fF from its node to vss, which the schematic does not have. At
+# ss_cold the divider runs on picoamperes, so this raises the rising threshold there.
 set pitch 5.6
 set divider_x 8.125
 set divider {dummy_left MD1 MD2 MD3 MD4 MD5 MD6 MD7 MD8 dummy_right}
@@ -200,7 +203,7 @@ set gaps {vss div1 div2 div3 vqual vtap div6 div7 vstore}
 set index 0
 foreach name $divider {
     set x [expr {$divider_x + $index * $pitch}]
-    mos $name $plvt $x 0 0 20 1 2 viagr 100
+    mos $name $plvt $x 0 0 w 20 l 1 nf 2 viagr 100
     # gate contacts joined and tied to the middle (drain) strip
     rect metal1 [expr {$x - 1.125}] 10.025 [expr {$x + 1.125}] 10.255
     rect metal1 [expr {$x - 0.115}] 9.7 [expr {$x + 0.115}] 10.1
@@ -249,9 +252,9 @@ set top_gap [expr {$x - 2.8}]
 via via2 vstore $top_gap 0
 spine vstore $top_gap -0.27 21.27
 
-# MH shorts the top element while pg is high. Its gate length is the one to change: the slot
-# is clear for L = 20 um, and its wires follow the length.
-mos MH $plvt 73.5 -15 1 0.42 0.5 1 viagl 100
+# MH shorts the top element while pg is high
+# The slot around MH is clear for L = 20 um, and its wires follow its length.
+mos MH $plvt 73.5 -15 1 w 0.42 l 0.5 viagl 100
 set x [expr {$divider_x + 9 * $pitch - 2.8}]
 wire metal2 vstore [expr {$x - 0.15}] -12.65 [expr {$x + 0.15}] 4.15
 track vstore -12.5 {MH.l MH.t} {} [list $x]
@@ -265,10 +268,10 @@ track pgb -16.5 {MH.g} {85.5}
 # all its wires leave upwards into the channel shared with the PMOS row.
 set yn 14.5
 row 20.0 $yn 1 [list \
-    {nd1 nfet_01v8 1 2 viagl 100} {MP1a nfet_01v8 1 2} {MP2a nfet_01v8 1 2} \
-    {MP2b nfet_01v8 1 2} {MP1b nfet_01v8 1 2} {nd2 nfet_01v8 1 2}]
+    [list nd1 $nstd 1 2 viagl 100] [list MP1a $nstd 1 2] [list MP2a $nstd 1 2] \
+    [list MP2b $nstd 1 2] [list MP1b $nstd 1 2] [list nd2 $nstd 1 2]]
 row 62.0 $yn 1 [list \
-    {MQN nfet_01v8 1 1 viagl 100} [list MS $nlvt 4 1] [list MSN1 $nlvt 0.42 1] [list MSN2 $nlvt 0.42 1] \
+    [list MQN $nstd 1 1 viagl 100] [list MS $nlvt 4 1] [list MSN1 $nlvt 0.42 1] [list MSN2 $nlvt 0.42 1] \
     [list MSNF $nlvt 0.42 1] [list MQR $nlvt 0.42 1] [list MO1N $nlvt 1.5 1] [list MO2N $nlvt 1.5 1] \
     [list MI1N $nlvt 0.42 1]]
 dummy nd1
@@ -338,7 +341,7 @@ spine pgb 85.5 -16.77 23.07
 
 # Reference
 # MT MR2 MR1 MR1 MR2 MT (W = 4 fingers, common centroid) between dummies, with MK at the left
-# end, upside down below their channel; the bias chain MB1..MB4 above it.
+# end. This row is upside down below its channel, and the bias chain MB1..MB4 is above it.
 set yr 31.5
 row 12.0 $yr 1 [list \
     [list MK $nlvt 0.42 0.5 viagl 100] [list rd1 $nlvt 4 1] [list MTa $nlvt 4 1] [list MR2a $nlvt 4 1] \
@@ -374,8 +377,8 @@ guard 4.2 27.9 93.0 40.8
 rect viali 4.365 34.715 4.535 34.885
 
 # Bias and qualifier chains
-# Four 20 um devices in series, gates on vss; each junction rises in metal3 to its MIM above.
-# The first device's guard ring carries metal1 along its bottom, tied to its source.
+# Four 20 um devices in series with their gates on vss. Each junction rises in metal3 to its
+# MIM above. The first device's guard ring carries metal1 along its bottom, tied to its source.
 proc chain {y names} {
     global device vss_x vstore_x
     set first [lindex $names 0]
@@ -420,7 +423,7 @@ spine qb 89.0 [expr {$yq - 0.45}] 58.2
 spine qb 93.5 19.53 [expr {$yq + 0.09}]
 
 # MIM capacitors
-# vstore is on every top plate (metal4), gathered by a metal4 bus above each row; the inner
+# vstore is on every top plate (metal4), gathered by a metal4 bus above each row. The inner
 # node is on the metal3 bottom plate, reached by its spine from below.
 set mim cap_mim_m3_1
 proc mim {name x y size bus} {
@@ -464,7 +467,9 @@ puts "detector: $errors DRC errors"
 if {$errors > 0} {
     foreach {why boxes} [drc listall why] {
         puts "  $why: [llength $boxes]"
-        foreach b $boxes { puts "    [lmap v $b {expr {$v / 200.0}}]" }
+        foreach area $boxes {
+            puts "    [lmap value $area {expr {$value / 200.0}}] um"
+        }
     }
 }
 

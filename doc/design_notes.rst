@@ -69,6 +69,16 @@ Restarting a run from an operating point kicked the coupling capacitors
    source restarts at that phase, so the operating point with those nodes held drives no current
    through the match, and it sets the clamp, detector and switch to their quasi-static state.
 
+Every restart kicked the slow gate nodes by the same amount
+   At -20 dBm delivered into 100 kOhm the search at tt never settled: from run 20 on, stage 2's
+   gate node gna moved -4.23 mV across every window, the same in each run, because each restart
+   from an operating point disturbs the gate nodes and at that drive they take microseconds to
+   recover (``signoff sim signoff/ribar.toml pce20 --corner tt`` at commit bc28b2f with 90 runs
+   allowed in a scratch copy, extracted rectifier, other blocks schematic). Fix: where only the
+   inner levels still move, the next run settles for 2000 cycles instead of 200. The same run
+   with that change converged after 21 runs at -19.997 dBm with 0.016 mV of drift, giving a PCE of
+   54.49% where the unconverged search had given 51.21%.
+
 Short secant steps follow noise
    At 100 kOhm a secant over a 2 mV precharge step read mostly run-to-run noise and threw the
    next precharge 0.12 V away. Fix: the slope is updated only over steps of 5 mV or more and

@@ -5,7 +5,8 @@ cycles and averages over the next 100. The store precharge is moved by secant un
 mean net store current is within 1% of the load current, and the source amplitude is rescaled in
 the same loop until the delivered power is within 0.1 dB of the target. The secant steers by the
 window's current, or by the store's change over the whole run where that is large. The
-rectifier's cycle-averaged levels must move by less than 1 mV over the window.
+rectifier's cycle-averaged levels must move by less than 1 mV over the window. Where only they
+still move, the next run settles for 2000 cycles.
 
 A run restarts from the rectifier's node voltages at the end of the previous one, scaled to the
 new precharge. They are taken in the last cycle at the instant the pins sit at the source's
@@ -32,6 +33,7 @@ PERIOD = 1 / FREQUENCY
 SETTLE_CYCLES = 200
 AVERAGE_CYCLES = 100
 PRESETTLE_CYCLES = 1200
+CREEP_CYCLES = 2000
 MAX_STEP = 20e-12
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -274,10 +276,12 @@ def find_operating_point(simulate, target_dbm, amplitude, precharge, load_ohm, l
     powers, runs, result = [], 0, None
     while runs < max_runs:
         previous = None
+        settle = SETTLE_CYCLES
         while runs < max_runs:
             result = simulate(amplitude, precharge, scaled_state(state, state.get("vstore", precharge), precharge),
-                              SETTLE_CYCLES + AVERAGE_CYCLES)
+                              settle + AVERAGE_CYCLES)
             runs += 1
+            settle = SETTLE_CYCLES
             state = result.state
             residual = abs(result.net_current_a) / abs(result.load_current_a)
             log(f"run {runs}: amp {amplitude:.4g} V, precharge {precharge:.4f} V, delivered {delivered_text(result.delivered_w)}, "
@@ -290,8 +294,10 @@ def find_operating_point(simulate, target_dbm, amplitude, precharge, load_ohm, l
             if residual <= RESIDUAL_LIMIT:
                 if abs(result.drift_v) <= DRIFT_LIMIT_V:
                     break
-                # only the inner levels are still moving: run on from where the last run ended
+                # Only the inner levels are still moving: run on from where the last run ended, with a
+                # long settle, since every restart kicks the slow gate nodes by about the same amount.
                 precharge = state.get("vstore", precharge)
+                settle = CREEP_CYCLES
                 continue
             # Where the store moved far over the whole run, the secant steers by that move. The
             # window's current alone misleads where the clamp conducts: its sense node lags the

@@ -354,3 +354,32 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 740 0 0 {name=CQ model=cap_mim_m3_1 W=5 L
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 440 0 0 {name=CQI1 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 540 0 0 {name=CQI2 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 640 0 0 {name=CQI3 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 700 0 0 {name=CD1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 600 0 0 {name=CD2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 500 0 0 {name=CD3 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 400 0 0 {name=CD4 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 300 0 0 {name=CD5 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 200 0 0 {name=CD6 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 100 0 0 {name=CD7 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 0 0 0 {name=CD8 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 640 670 0 1 {name=l111 lab=div1}
+C {lab_pin.sym} 640 730 0 1 {name=l112 lab=vss}
+C {lab_pin.sym} 640 570 0 1 {name=l113 lab=div2}
+C {lab_pin.sym} 640 630 0 1 {name=l114 lab=div1}
+C {lab_pin.sym} 640 470 0 1 {name=l115 lab=div3}
+C {lab_pin.sym} 640 530 0 1 {name=l116 lab=div2}
+C {lab_pin.sym} 640 370 0 1 {name=l117 lab=vqual}
+C {lab_pin.sym} 640 430 0 1 {name=l118 lab=div3}
+C {lab_pin.sym} 640 270 0 1 {name=l119 lab=vtap}
+C {lab_pin.sym} 640 330 0 1 {name=l120 lab=vqual}
+C {lab_pin.sym} 640 170 0 1 {name=l121 lab=div6}
+C {lab_pin.sym} 640 230 0 1 {name=l122 lab=vtap}
+C {lab_pin.sym} 640 70 0 1 {name=l123 lab=div7}
+C {lab_pin.sym} 640 130 0 1 {name=l124 lab=div6}
+C {lab_pin.sym} 640 -30 0 1 {name=l125 lab=vstore}
+C {lab_pin.sym} 640 30 0 1 {name=l126 lab=div7}
+T {About 1 pF across each divider element, so a store edge divides in
+the static ratio. Each element's own n-well puts about 11 fF on its
+source, which at ss, 0 C (picoamperes in the divider) lifted the
+extracted rising threshold from 1.48 to 1.62 V. Top plate on the upper
+node, so the bottom plate's load falls on the lower one.} 440 800 0 0 0.2 0.2 {}

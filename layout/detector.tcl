@@ -61,14 +61,16 @@ proc via {layers net x y} {
 
 # Devices
 # A MOS device is placed with its guard ring centred at (x, y), the gate contact on top and
-# the source and drain ends below, and flip turns it upside down. Only the top gate contact
-# is drawn, so gate wires can leave downwards between the source and drain strips.
+# the source and drain ends below, and flip turns it upside down (or mirrors it, if sideways).
+# Only the top gate contact is drawn, so gate wires can leave downwards between the source
+# and drain strips.
 proc place {name model x y flip args} {
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$model $name {*}$args
     select cell $name
-    if {$flip} {
-        upsidedown
+    switch -- $flip {
+        1 {upsidedown}
+        sideways {sideways}
     }
     lassign [box values] x0 y0 x1 y1
     move to [expr {[um $x] - ($x1 - $x0) / 2}] [expr {[um $y] - ($y1 - $y0) / 2}]
@@ -194,8 +196,8 @@ spine vstore $vstore_x -0.5 67.1 0.8
 # MD1..MD8 as two 20 um fingers each, every one in its own n-well tied to its source, with a
 # dummy at each end. Sources are strapped in metal2 at +4, drains at -4, and each source strap
 # drops to the next element's drain strap in the gap between the wells.
-# Each well puts about 11 fF from its node to vss, which the schematic does not have. At
-# ss_cold the divider runs on picoamperes, so this raises the rising threshold there.
+# Each well puts about 11 fF from its node to vss. The 1 pF capacitors CD1..CD8 across the
+# elements make this small, so the division holds on slow ramps at ss_cold.
 set pitch 5.6
 set divider_x 8.125
 set divider {dummy_left MD1 MD2 MD3 MD4 MD5 MD6 MD7 MD8 dummy_right}
@@ -443,6 +445,93 @@ foreach y {54.7 66.8} right {72.0 89.5} {
     wire metal4 vstore [expr {$vstore_x - 0.3}] [expr {$y - 0.3}] $right [expr {$y + 0.3}]
     via via3 vstore $vstore_x $y
 }
+
+# Divider capacitors
+# CD1..CD8 form a ladder of four columns below the divider, CD(2k-1) in the lower row and CD(2k)
+# above it. Every divider node then has a plate on the upper row, right under its gap or close
+# to it, and the lower row is joined in metal4 across the row gap. The generator's via3 strip is
+# mirrored to the left, so that in each column the upper strip drops onto the lower top plate,
+# and each upper top plate drops onto the lower strip of the next column. These two links cross
+# the 1.6 um row gap at two heights, kept 0.4 um apart and from the plates (wide metal4 spacing).
+set cap_left 1.9
+set cap_pitch 25.06
+set cap_upper -29.4
+set cap_lower -53.0
+set cap_top [expr {$cap_upper + 11.0}]
+set row_top [expr {$cap_upper - 11.0}]
+set row_bottom [expr {$cap_lower + 11.0}]
+
+proc column {index} {
+    return [expr {$::cap_left + $index * $::cap_pitch}]
+}
+
+for {set index 0} {$index < 4} {incr index} {
+    set left [column $index]
+    set x [expr {$left + 11.93}]
+    set below [expr {2 * $index + 1}]
+    place CD$below $mim $x $cap_lower sideways w 22 l 22 bconnect 0
+    place CD[expr {$below + 1}] $mim $x $cap_upper sideways w 22 l 22 bconnect 0
+
+    set net [lindex $gaps $below]
+    wire metal4 $net [expr {$left + 0.02}] [expr {$row_bottom + 0.905}] [expr {$left + 0.5}] [expr {$row_top - 0.04}]
+    wire metal4 $net [expr {$left + 0.02}] [expr {$row_bottom + 0.905}] [expr {$left + 2.5}] [expr {$row_bottom + 1.205}]
+    wire metal4 $net [expr {$left + 2.0}] [expr {$row_bottom - 0.4}] [expr {$left + 2.5}] [expr {$row_bottom + 1.205}]
+
+    if {$index > 0} {
+        set net [lindex $gaps [expr {$below - 1}]]
+        wire metal4 $net [expr {$left - 2.2}] [expr {$row_bottom + 0.205}] [expr {$left - 1.7}] [expr {$row_top + 0.3}]
+        wire metal4 $net [expr {$left - 2.2}] [expr {$row_bottom + 0.205}] [expr {$left + 0.5}] [expr {$row_bottom + 0.505}]
+        wire metal4 $net [expr {$left + 0.02}] $row_bottom [expr {$left + 0.5}] [expr {$row_bottom + 0.505}]
+    }
+}
+
+# A node reaches the upper row in metal3 from (x0, y0), across at y1 if x1 is elsewhere. It lands
+# on the edge of a bottom plate, or on a via3 pad 1.38 um clear of the MIM and then on the top
+# plate in metal4.
+proc tap {net plate x0 y0 {x1 {}} {y1 {}}} {
+    set top $::cap_top
+    if {$plate eq "top"} {
+        set end [expr {$top + 1.65}]
+    } else {
+        set end [expr {$top + 0.1}]
+    }
+    if {$x1 eq ""} {
+        spine $net $x0 $y0 $end
+    } else {
+        if {$y1 != $y0} {
+            spine $net $x0 $y0 $y1
+        }
+        wire metal3 $net [expr {min($x0, $x1) - 0.15}] [expr {$y1 - 0.15}] [expr {max($x0, $x1) + 0.15}] [expr {$y1 + 0.15}]
+        spine $net $x1 $y1 $end
+        set x0 $x1
+    }
+    if {$plate eq "top"} {
+        via via3 $net $x0 $end
+        wire metal4 $net [expr {$x0 - 0.27}] [expr {$top - 0.3}] [expr {$x0 + 0.27}] $end
+    }
+}
+
+foreach index {1 2 3 4 5 6} {
+    set drop($index) [expr {$divider_x + $index * $pitch + 2.8}]
+    via via2 [lindex $gaps $index] $drop($index) -4
+}
+tap div1 bottom $drop(1) -4
+tap div2 top $drop(2) -4
+tap div3 bottom $drop(3) -4
+tap vqual top $drop(4) -4
+tap vtap bottom $drop(5) -4 [expr {[column 2] + 0.3}] -16.6
+tap div6 top $drop(6) -4 [expr {[column 2] + 2.3}] -15.8
+
+# div7 and vstore come off MH's tracks, which already run out this far
+set x [lindex [pin MH.r] 0]
+via via2 div7 $x -13.1
+tap div7 bottom $x -13.1 [expr {[column 3] + 3.2}] -13.1
+set x [lindex [pin MH.t] 0]
+via via2 vstore $x -12.5
+tap vstore top $x -12.5 [expr {[column 3] + 2.3}] -14.2
+
+spine vss $vss_x [expr {$cap_lower - 1.0}] -4.5 0.8
+wire metal3 vss [expr {$vss_x - 0.4}] [expr {$cap_lower - 1.0}] [expr {$cap_left + 0.3}] [expr {$cap_lower + 1.0}]
 
 # ports
 set pins [list vstore metal3 $vstore_x 10.0 pg metal3 80.0 20.7 vss metal3 $vss_x 10.0]

@@ -535,16 +535,17 @@ tap vstore top $x -12.5 [expr {[column 3] + 2.3}] -14.2
 # to each divider node's shunt to vss, and at ss_cold the rising threshold came out at 1.58 V
 # (1.47 V with the well) and pg dropped with the store held at 1.2 V. Over the well, the plates
 # load vstore instead.
+# The tap rises left of MH's slot onto the vstore track, clear of a longer MH's gate contact.
 rect nwell [expr {$cap_left - 0.4}] [expr {$cap_lower - 11.6}] [expr {[column 3] + 24.26}] [expr {$cap_top + 0.9}]
-set x [expr {[column 3] - 0.5}]
+set x 61.5
 set y [expr {$cap_top + 0.2}]
 rect nsubdiff [expr {$x - 0.6}] [expr {$y - 0.5}] [expr {$x + 0.6}] [expr {$y + 0.5}]
 rect nsc [expr {$x - 0.45}] [expr {$y - 0.15}] [expr {$x + 0.45}] [expr {$y + 0.15}]
 rect locali [expr {$x - 0.55}] [expr {$y - 0.2}] [expr {$x + 0.55}] [expr {$y + 0.2}]
 rect viali [expr {$x - 0.3}] [expr {$y - 0.15}] [expr {$x - 0.1}] [expr {$y + 0.15}]
 wire metal1 vstore [expr {$x - 0.5}] [expr {$y - 0.2}] [expr {$x + 0.5}] [expr {$y + 0.2}]
-wire metal1 vstore [expr {$x - 0.15}] $y [expr {$x + 0.15}] -14.2
-via {via1 via2} vstore $x -14.2
+wire metal1 vstore [expr {$x - 0.15}] $y [expr {$x + 0.15}] -12.5
+via via1 vstore $x -12.5
 
 # vss spine down to CD1
 spine vss $vss_x [expr {$cap_lower - 1.0}] -4.5 0.8

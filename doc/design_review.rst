@@ -158,8 +158,9 @@ finding now, and whether that check passes today.
      - Well capacitance of the divider lifts the threshold on fast edges after layout.
      - high
      - Capacitors across the divider, much larger than its well and wire load.
-     - The 1 V/us ramp row ``pg_first_rise_fast_ramp`` and the cold-start first-rise rows, on the
-       schematic until the detector is drawn.
+     - A 22 x 22 um MIM across each divider element of the drawn detector, whose own n-wells put
+       about 11 fF on each node. The 1 V/us ramp row ``pg_first_rise_fast_ramp`` and the
+       cold-start first-rise rows, on the extracted detector.
    * - R14
      - One switched element of N gives exactly 1/N of hysteresis, which must fit both ends of the
        rising spread.
@@ -180,8 +181,9 @@ finding now, and whether that check passes today.
    * - R17
      - The step is large for one piece of work.
      - medium
-     - The rectifier is drawn while the detector is redesigned; the detector is drawn once its
-       schematic holds at all seven corners.
+     - The rectifier was drawn while the detector was redesigned. No redesign held at all seven
+       corners after four recorded attempts, so the first-cut detector is drawn, with its misses
+       on the pending list.
      - CI wall time of each whole run, recorded in the README.
    * - R18
      - The load rail dips below vss as pg rises.

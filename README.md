@@ -87,7 +87,7 @@ each are in the Design review (both under doc).
 The SKY130 kit must sit under `$PDK_ROOT` (default `/opt/pdk`), and ngspice, OpenVAF, xschem, Magic,
 netgen, KLayout and `signoff` must be on the path. These commands do the work:
 
-    make layout       # draws the rectifier headless with Magic into build/layout (never committed)
+    make layout       # draws the rectifier and the detector headless with Magic into build/layout (never committed)
     make coldstart    # whole-circuit cold start at tt from an empty store at -12 dBm, plot in build/coldstart_tt.png
     make test         # netlists the leaf schematics and runs the measurement code's tests
     make crossings    # each block's shortest bench at the crossed corners, outside CI; writes doc/crossings.rst
@@ -108,10 +108,15 @@ rectifier, pg rises at 4.414 us at tt (CI run named under Results).
 While designing, one bench at one corner runs with `make sim BENCH=pce CORNER=ss_cold`.
 
 The rectifier is drawn in Magic (both stages, mirrored about the differential axis, each stage's
-NMOS in its own isolated p-well), and every whole-circuit bench simulates its extracted netlist.
-The picture below is made by `doc/layout_png.py` from the built GDS.
+NMOS in its own isolated p-well), and so is the detector (the comparator pair and load mirror
+interdigitated between dummies, the reference row in common centroid inside a p-tap guard ring,
+the divider in one row of separate n-wells with a MIM across each element). Every bench that
+simulates them uses their extracted netlists. The pictures below are made by `doc/layout_png.py`
+from the built GDS.
 
 ![Rectifier layout](doc/rectifier_layout.png)
+
+![Detector layout](doc/detector_layout.png)
 
 ## Model
 
@@ -132,13 +137,15 @@ record beside the whole circuit on transistors) and writes the Records on the mo
 ## Sign-off
 
 `signoff` is a required tool. `make signoff` (or `signoff run signoff/ribar.toml`) runs every bench
-at tt, ss_cold and ff_hot, with the extracted rectifier and the other blocks as schematics, and
+at tt, ss_cold and ff_hot, with the extracted rectifier and detector and the other blocks as schematics, and
 holds each figure to the specification's limits, which `signoff/ribar.limits.toml` holds as a copy
 of the locked limits. It also plants two circuit slips, each of which a row must catch: the
 clamp's level shifter drawn as a thin-oxide device (coldstart_model) and a long hysteresis switch
 in the detector (pg_hysteresis). `signoff/rectifier.toml` checks the drawn rectifier (DRC in KLayout and
-Magic, LVS, its own bench and the planted layout fault), and `signoff/detector_crossings.toml` runs
-the detector bench with 30 samples at sf and fs, 0 C and 70 C. The last line of each run is its
+Magic, LVS, its own bench and the planted layout fault), `signoff/detector.toml` checks the drawn
+detector (DRC, LVS and its rising threshold at the three corners), and
+`signoff/detector_crossings.toml` runs the extracted detector's bench with 30 samples at sf and fs,
+0 C and 70 C. The last line of each run is its
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list. `.ci/run` installs what it uses, builds the netlists and the layout, runs
 `make test` and then `signoff run` whole on every configuration in signoff/, and prints
@@ -155,7 +162,7 @@ machine was running nothing else of ours then.
 |---|---|
 | xschem | leaf schematics: rect_stage, clamp, detector, load_switch |
 | spice | SPICE above the leaves: rectifier and top ribar (hand-written), store (written by spice/store.py) |
-| layout | Magic Tcl script of the drawn cell, rectifier |
+| layout | Magic Tcl scripts of the drawn cells, rectifier and detector |
 | benches | plain ngspice decks, and fixtures (source, L-match, plain cell) |
 | model | Verilog-A model of the IP |
 | ribar | measurement code, the steady-state search, the model fit and the command benches |

@@ -334,6 +334,35 @@ The fourth candidate rests on estimated well loads and floating string nodes
    The first cut, whose reference bias is not a loop, is therefore the detector that is drawn,
    and its misses stay listed.
 
+The drawn divider's wells set its ratio at ss_cold
+   Every divider element sits in its own n-well tied to its source, and each well puts about
+   11 fF from its node to vss. At ss_cold the divider runs on picoamperes, so even the 0.5 mV/us
+   ramp divides by those capacitors: on the first extracted detector the rising threshold rose
+   from 1.480 V (schematic) to 1.618 V, and on the 1 V/us ramp pg never rose, which voided the
+   bench at that corner (``signoff run signoff/detector.toml`` at commit a8d33c4). Fix: a 22 x 22 um MIM (about 1 pF) across each element, top plate
+   on the upper node. Ideal 1 pF capacitors added to that extracted netlist gave 1.522 V at
+   ss_cold and 1.174 V at tt.
+
+The divider capacitors' bottom plates load the nodes they were meant to steady
+   Drawn over bare substrate, each bottom plate added about 10 fF to vss on its node, and the
+   ss_cold rising threshold came out at 1.580 V, with pg dropping while the store was held at
+   1.2 V. Fix: an n-well under the capacitors, tied to vstore, so the plates load the store
+   instead. ``signoff run signoff/detector.toml`` at commit 54375b2 then passed, with rising
+   thresholds of 1.173, 1.474 and 0.868 V (tt, ss_cold, ff_hot, extracted).
+
+The n-well tap crossed the slot left for a longer switch
+   The riser from the capacitors' n-well tap to vstore ran through the place where a longer MH
+   puts its gate contact, so the planted hysteresis fault (MH at L = 20 um in both views) shorted
+   pgb to vstore and failed LVS instead of the hysteresis row. Fix: the riser moved left of MH's
+   slot. With the fault, LVS matches and pg_hysteresis reads 41 mV at ff_hot (extracted).
+
+The fourth candidate was drawn too, and its wiring slows it
+   A layout of the fourth candidate (not committed) passed DRC and LVS, but its release took
+   15.2 us at tt and 3.8 us at ff_hot once extracted, from wiring on the comparator, qualifier and
+   logic nodes (qb 99 fF, gain 69 fF, cmp 39 fF). Shorter routing brought the release to 0.39 us
+   at tt but let pg rise at 0.70 V, since the start-up node, kicked by a 3 x 3 um MIM against
+   about 15 fF of gates, could not carry 10 to 20 fF more of wiring.
+
 Bench parameters
    signoff defines vdd before the deck, so ``alterparam`` on a parameter set from {vdd} failed
    after ``reset``. The bench now uses ``.csparam``.

@@ -146,8 +146,9 @@ finding now, and whether that check passes today.
        releases up to 2.85 us late.
      - high
      - Falling threshold 0.65 to 1.15 V in every sample, release within 0.5 us.
-     - Project rows ``pg_threshold_fall`` (30 samples, every corner) and ``pg_release``; both
-       pending with the first-cut detector.
+     - Project rows ``pg_threshold_fall`` (30 samples, every corner) and ``pg_release``. With a
+       MIM across each divider element the drawn first cut meets the falling window in every
+       sample at the three corners; the release is pending.
    * - R12
      - The clamp's res_xhigh_po loses its temperature coefficient in ngspice.
      - medium

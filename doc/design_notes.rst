@@ -363,6 +363,31 @@ The fourth candidate was drawn too, and its wiring slows it
    at tt but let pg rise at 0.70 V, since the start-up node, kicked by a 3 x 3 um MIM against
    about 15 fF of gates, could not carry 10 to 20 fF more of wiring.
 
+The first cut's release and centring, tried on the extracted detector
+   After the detector was drawn, two changes to the first cut were tried by editing its extracted
+   netlist (``signoff sim`` on scratch configurations naming the edited netlist, at commit
+   c97dd33, not committed). This is the fifth recorded attempt on the detector rows.
+
+   Narrower reference diodes (MR1 and MR2 at W = 6 or 7 um in place of 8 um) lift the reference by
+   about 2% at ss_cold and 4% at ff_hot, which centres the rising threshold in its window: at W = 7
+   um every ff_hot sample rose at 0.856 to 0.896 V. But at ss_cold the comparator then no longer
+   flipped on the 0.2 V/us fall in 6 of 30 samples (29 of 30 at W = 6 um), and pg fell only with
+   the store at 0.39 V, so the bench gave no figure there.
+
+   The bias chain's three MIMs tie its inner nodes to the store, so on a falling store they pull
+   the reference down with it, and the comparator sees no crossing until the store is near 0.4 V.
+   That is the release delay: with the three MIMs removed it stayed at 2.45 us at tt, and with
+   them tied to vss instead it fell to 0.83 us (8 x 8 um) and 0.36 us (16 x 16 um) at tt. Tied to
+   vss they slow the bias on rises instead, so pg rose later on the 1 V/us ramp (1.587 V at tt),
+   which a second kick capacitor and diode into vmid brought back to 1.368, 1.483 and 1.167 V (tt,
+   ss_cold, ff_hot). That variant met the release at tt (0.365 us) and ff_hot and the fast-ramp row
+   at all three corners, but at ss_cold the release stayed at 0.79 us, and under mismatch the
+   threshold became rate dependent: in one tt sample pg did not rise on the 0.5 mV/us ramp within
+   50 mV of where the 10 mV/us ramp had crossed, and at ss_cold 4 of 30 samples gave no release.
+   At 22 x 22 um (with the second kick) the ss_cold hysteresis fell to 29 mV. The chain carries picoamperes at ss_cold, so
+   any capacitor large enough to hold the reference through a 0.2 V/us fall also sets it on the
+   slow ramps. The first cut is kept as drawn.
+
 Bench parameters
    signoff defines vdd before the deck, so ``alterparam`` on a parameter set from {vdd} failed
    after ``reset``. The bench now uses ``.csparam``.

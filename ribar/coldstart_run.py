@@ -24,7 +24,7 @@ def plot(raw, target):
         axes.plot(t, rawfile.vector(data, name), label=label, linewidth=1)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("voltage (V)")
-    axes.set_title("Cold start at -12 dBm available, tt, schematic")
+    axes.set_title("Cold start at -12 dBm available, tt, extracted rectifier and detector", fontsize=10)
     axes.grid(alpha=0.3)
     axes.legend(loc="upper left")
     figure.tight_layout()

@@ -357,8 +357,9 @@ The n-well tap crossed the slot left for a longer switch
    slot. With the fault, LVS matches and pg_hysteresis reads 41 mV at ff_hot (extracted).
 
 The fourth candidate was drawn too, and its wiring slows it
-   A layout of the fourth candidate (not committed) passed DRC and LVS, but its release took
-   15.2 us at tt and 3.8 us at ff_hot once extracted, from wiring on the comparator, qualifier and
+   A layout of the fourth candidate passed DRC and LVS, but its release took 15.2 us at tt and
+   3.8 us at ff_hot once extracted (``signoff run signoff/detector.toml`` on a branch from commit
+   b5942fd that was not merged), from wiring on the comparator, qualifier and
    logic nodes (qb 99 fF, gain 69 fF, cmp 39 fF). Shorter routing brought the release to 0.39 us
    at tt but let pg rise at 0.70 V, since the start-up node, kicked by a 3 x 3 um MIM against
    about 15 fF of gates, could not carry 10 to 20 fF more of wiring.

@@ -23,14 +23,15 @@ RECORD_COLUMNS = ("corner", "pav_dbm", "pdel_dbm", "t_pg_us", "pg_rose")
 PCE_LOAD_OHM = 20e3
 VSTORE_LOAD_OHM = 100e3
 LAYOUT_PICTURE = "rectifier_layout.png"
+DETECTOR_PICTURE = "detector_layout.png"
 
 # signoff's values.csv names only the schematic, so the netlists behind each bench are kept here
-EXTRACTED = "extracted rectifier, other blocks schematic"
-EXTRACTED_LONG = "extracted rectifier with the clamp, detector and load switch as schematics"
+EXTRACTED = "extracted rectifier and detector, other blocks schematic"
+EXTRACTED_LONG = "extracted rectifier and detector with the clamp and load switch as schematics"
 SOURCES = {
     "pce": EXTRACTED, "vout": EXTRACTED, "pce20": EXTRACTED, "stress": EXTRACTED,
     "coldstart": EXTRACTED, "plain": EXTRACTED,
-    "detector": "schematic", "loadsw": "schematic", "clamp": "schematic",
+    "detector": "extracted detector", "loadsw": "schematic", "clamp": "schematic",
     "model": "model",
 }
 
@@ -437,8 +438,9 @@ def document(specs, corners, values, values_run, points, sweep_run, records, rec
         f"Figures of {run_text(values_run)}, the whole sign-off. Min and max are taken over the corners "
         "that the row lists and, for a sampled row, over all its mismatch samples, whose mean at tt is given "
         "as typical. A row is met when every figure holds its limit, and a stretch row gates nothing. "
-        f"\"{EXTRACTED}\" means the rectifier's extracted layout (parasitic capacitance) with the clamp, "
-        "detector and load switch as schematic netlists with estimated wire loads. A row that the run gave "
+        f"\"{EXTRACTED}\" means the extracted layouts of the rectifier and the detector (parasitic "
+        "capacitance) with the clamp and load switch as schematic netlists with estimated wire loads. A row "
+        "that the run gave "
         "no figure is marked not measured.", "",
         characteristics(specs, values), "",
         "## Typical characteristics", "",
@@ -450,8 +452,14 @@ def document(specs, corners, values, values_run, points, sweep_run, records, rec
         "## Layout", "",
         f"![Rectifier layout]({pictures['layout']})", "",
         "The rectifier as drawn in Magic, both stages mirrored about the differential axis with each stage's "
-        "NMOS in its own isolated p-well. This is the layout that is extracted for the benches above. The "
-        f"picture is rendered from the GDS of `make layout` by `doc/layout_png.py`, at commit {layout_run}.", ""]
+        "NMOS in its own isolated p-well.", "",
+        f"![Detector layout]({pictures['detector']})", "",
+        "The detector as drawn in Magic: the comparator pair and load mirror interdigitated between dummies, "
+        "the reference row in common centroid inside a p-tap guard ring, and the divider in one row of "
+        "separate n-wells with a MIM across each element, over an n-well on the store. These are the layouts "
+        "that are extracted for the benches above. The pictures are rendered from the GDS of `make layout` by "
+        f"`doc/layout_png.py`, at commits {layout_run['layout']} (rectifier) and {layout_run['detector']} "
+        "(detector).", ""]
     return "\n".join(sections)
 
 
@@ -465,6 +473,7 @@ def main(argv=None):
     parser.add_argument("--limits", default=ROOT / "signoff/ribar.limits.toml", type=Path)
     parser.add_argument("--config", default=ROOT / "signoff/ribar.toml", type=Path)
     parser.add_argument("--layout", default=ROOT / "doc" / LAYOUT_PICTURE, type=Path)
+    parser.add_argument("--detector-layout", default=ROOT / "doc" / DETECTOR_PICTURE, type=Path)
     parser.add_argument("--out", default=ROOT / "doc", type=Path)
     parser.add_argument("--only-sweeps", action="store_true", help="write the two sweep plots and no datasheet")
     args = parser.parse_args(argv)
@@ -492,14 +501,15 @@ def main(argv=None):
     sweep_run = provenance(args.sweeps / "provenance.txt")
     records = read_records(args.records / "coldstart_vs_power.csv")
     records_run = provenance(args.records / "provenance.txt")
-    if not args.layout.is_file():
-        raise DatasheetError(f"no layout picture at {args.layout}; render it with doc/layout_png.py")
-    layout_run = layout_commit(args.layout)
+    for picture in (args.layout, args.detector_layout):
+        if not picture.is_file():
+            raise DatasheetError(f"no layout picture at {picture}; render it with doc/layout_png.py")
+    layout_run = {"layout": layout_commit(args.layout), "detector": layout_commit(args.detector_layout)}
 
     args.out.mkdir(parents=True, exist_ok=True)
     sweep_plots(points, sweep_run, args.out, files)
     records_plot(records, plot_title(records_run, "model"), args.out / files["coldstart"])
-    pictures = dict(files, layout=relative(args.layout, args.out))
+    pictures = dict(files, layout=relative(args.layout, args.out), detector=relative(args.detector_layout, args.out))
     text = document(specs, corners, values, values_run, points, sweep_run, records, records_run, pictures, layout_run)
     (args.out / "datasheet.md").write_text(text)
     print(f"{args.out / 'datasheet.md'}: {len(specs)} rows, from {run_text(values_run)}")

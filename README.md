@@ -100,10 +100,9 @@ figures of the run. Its plot shows the store, pg and the load rail.
 
 ![Cold start at tt](doc/coldstart_tt.png)
 
-The plot above is a copy of build/coldstart_tt.png as `make coldstart` wrote it at commit 23ad70f, on
-the schematic netlists at tt:
-pg rises at 4.43 us, with the store at 1.355 V, and the rail follows within 3 ns. With the extracted
-rectifier, pg rises at 4.414 us at tt (CI run named under Results).
+The plot above is a copy of build/coldstart_tt.png as `make coldstart` wrote it at commit 1016ae3,
+with the extracted rectifier and detector and the other blocks as schematics at tt: pg rises at
+4.08 us, with the store at 1.259 V, and the rail follows within 7 ns.
 
 While designing, one bench at one corner runs with `make sim BENCH=pce CORNER=ss_cold`.
 

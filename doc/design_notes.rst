@@ -387,7 +387,17 @@ The first cut's release and centring, tried on the extracted detector
    50 mV of where the 10 mV/us ramp had crossed, and at ss_cold 4 of 30 samples gave no release.
    At 22 x 22 um (with the second kick) the ss_cold hysteresis fell to 29 mV. The chain carries picoamperes at ss_cold, so
    any capacitor large enough to hold the reference through a 0.2 V/us fall also sets it on the
-   slow ramps. The first cut is kept as drawn.
+   slow ramps.
+
+   A lower tap was tried last: MD1..MD5 at W = 48 um and MD6..MD8 at 40 um, so the tap reads a little
+   under 5/8 of the store. On the edited extracted netlist of commit 5f7a722 every ff_hot sample rose at 0.883
+   to 0.935 V and every ss_cold one at 1.466 to 1.514 V. Drawn (two 24 um fingers for the lower
+   five), it moved the nominal rising threshold up 4.5% at ff_hot, 2.6% at tt and under 1% at
+   ss_cold (``signoff sim signoff/ribar.toml detector --corner C`` on the drawn change over commit
+   5d2fe1e, not committed), with every ff_hot sample at 0.884 to 0.932 V, but in 2 of 30 ss_cold samples pg
+   no longer released on the 0.2 V/us fall and simply followed the store down to 0.37 V, so the
+   bench gave no figure there and the rising window, sigma and falling rows would lose their
+   ss_cold figures. The first cut is kept as drawn.
 
 Bench parameters
    signoff defines vdd before the deck, so ``alterparam`` on a parameter set from {vdd} failed

@@ -1,7 +1,9 @@
 """README results table from a whole sign-off run: python3 -m ribar.results RUN_NAME SOURCE [values.csv]
 
 SOURCE says which netlists the run simulated, for example "the extracted rectifier with the other
-blocks as schematics"; signoff's values.csv names only the schematic in its netlist column.
+blocks as schematics". signoff's values.csv says only "schematic" or, for a bench whose cells all come
+from the configuration's netlists (a drawn cell extracted), "configured", so SOURCE covers both, and a
+cell is labelled only with any other netlist it names.
 """
 
 import csv
@@ -90,7 +92,7 @@ def table(values, specs, run_name, source):
             else:
                 cells.append("no figure")
         netlists = {netlist for _, _, _, netlist in seen}
-        if netlists - {"schematic"} and seen:
+        if netlists - {"schematic", "configured"} and seen:
             cells = [f"{cell} ({'/'.join(sorted(netlists))})" for cell in cells]
         lines.append(f"| {name} | {bound(spec)} | {spec.get('unit', '')} | " + " | ".join(cells) + " |")
     return "\n".join(lines)

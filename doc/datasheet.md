@@ -44,76 +44,80 @@ The characteristics are simulated at these corners.
 
 ## Electrical characteristics
 
-Figures of `signoff run signoff/ribar.toml` at commit 0f3dd7e, the whole sign-off. Min and max are taken over the corners that the row lists and, for a sampled row, over all its mismatch samples, whose mean at tt is given as typical. A row is met when every figure holds its limit, and a stretch row gates nothing. "extracted rectifier, other blocks schematic" means the rectifier's extracted layout (parasitic capacitance) with the clamp, detector and load switch as schematic netlists with estimated wire loads. A row that the run gave no figure is marked not measured.
+Figures of `signoff run signoff/ribar.toml` at commit b7244e6, the whole sign-off. Min and max are taken over the corners that the row lists and, for a sampled row, over all its mismatch samples, whose mean at tt is given as typical. A row is met when every figure holds its limit, and a stretch row gates nothing. "extracted rectifier and detector, other blocks schematic" means the extracted layouts of the rectifier and the detector (parasitic capacitance) with the clamp and load switch as schematic netlists with estimated wire loads. A row that the run gave no figure is marked not measured.
 
 | Row | Description | Limit | Unit | Min | Typ (tt) | Max | Corners | Met | Source |
 |---|---|---|---|---|---|---|---|---|---|
-| pce_m10dbm_20k | PCE at -10 dBm delivered, 20 kOhm load on the store | at least 20 | % | 59.54 | 67.5 | 73.36 | tt, ss_cold, ff_hot | yes | extracted rectifier, other blocks schematic |
-| vout_m12dbm_100k | store voltage at -12 dBm delivered, 100 kOhm load | at least 0.9 | V | 1.404 | 1.54 | 1.638 | tt, ss_cold, ff_hot | yes | extracted rectifier, other blocks schematic |
-| stress_max | largest voltage across any two terminals of any device, up to -5 dBm delivered | at most 1.95 | V | 1.533 | 1.671 | 1.872 | tt, ss_cold, ff_hot | yes | extracted rectifier, other blocks schematic |
-| coldstart_tt | power-good rises from an empty 100 pF store at -12 dBm (transistors) | at most 30 | us | 4.414 | 4.414 | 4.414 | tt | yes | extracted rectifier, other blocks schematic |
-| coldstart_corners | power-good rises from an empty 100 pF store at -12 dBm, every corner (transistors) | at most 30 | us | 2.571 | 4.414 | 9.43 | tt, ss_cold, ff_hot | yes | extracted rectifier, other blocks schematic |
-| pg_threshold_rise | store voltage at which power-good rises, untrimmed: every mismatch sample at every corner | 0.85 to 1.55 | V | 0.8313 | 1.158 | 1.496 | tt, ss_cold, ff_hot (30 samples each) | no | schematic |
-| pg_hysteresis | rising less falling threshold | at least 100 | mV | 160.8 | 264.8 | 731 | tt, ss_cold, ff_hot | yes | schematic |
-| pg_threshold_sigma | rising threshold sigma under mismatch, at every corner | sigma at most 0.025 | V | 0.009091 | 0.01537 | 0.01711 | tt, ss_cold, ff_hot | yes | schematic |
-| pg_low_on_ramp | highest power-good voltage while the store ramps from 0 V to 0.8 V | at most 0.15 | V | 0.04744 | 0.04744 | 0.07797 | tt, ss_cold, ff_hot | yes | schematic |
-| detector_current | detector supply current with the store at 1.2 V | at most 300 | nA | 248.9 | 248.9 | 248.9 | tt | yes | schematic |
+| pce_m10dbm_20k | PCE at -10 dBm delivered, 20 kOhm load on the store | at least 20 | % | 59.52 | 67.39 | 73.37 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
+| vout_m12dbm_100k | store voltage at -12 dBm delivered, 100 kOhm load | at least 0.9 | V | 1.404 | 1.54 | 1.638 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
+| stress_max | largest voltage across any two terminals of any device, up to -5 dBm delivered | at most 1.95 | V | 1.532 | 1.671 | 1.773 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
+| coldstart_tt | power-good rises from an empty 100 pF store at -12 dBm (transistors) | at most 30 | us | 4.081 | 4.081 | 4.081 | tt | yes | extracted rectifier and detector, other blocks schematic |
+| coldstart_corners | power-good rises from an empty 100 pF store at -12 dBm, every corner (transistors) | at most 30 | us | 2.698 | 4.081 | 6.735 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
+| pg_threshold_rise | store voltage at which power-good rises, untrimmed: every mismatch sample at every corner | 0.85 to 1.55 | V | 0.8323 | 1.172 | 1.502 | tt, ss_cold, ff_hot (30 samples each) | no | extracted detector |
+| pg_hysteresis | rising less falling threshold | at least 100 | mV | 172.3 | 291.6 | 401.1 | tt, ss_cold, ff_hot | yes | extracted detector |
+| pg_threshold_sigma | rising threshold sigma under mismatch, at every corner | sigma at most 0.025 | V | 0.0104 | 0.01275 | 0.01391 | tt, ss_cold, ff_hot | yes | extracted detector |
+| pg_low_on_ramp | highest power-good voltage while the store ramps from 0 V to 0.8 V | at most 0.15 | V | 0.08371 | 0.08371 | 0.09845 | tt, ss_cold, ff_hot | yes | extracted detector |
+| detector_current | detector supply current with the store at 1.2 V | at most 300 | nA | 249.6 | 249.6 | 249.6 | tt | yes | extracted detector |
 | switch_drop | store to load rail at 200 uA, store at 1.2 V | at most 50 | mV | 13.38 | 16.48 | 21.02 | tt, ss_cold, ff_hot | yes | schematic |
-| coldstart_model | power-good rises from an empty 100 pF store at -12 dBm (model) | at most 30 | us | 2.395 | 3.936 | 6.332 | tt, ss_cold, ff_hot | yes | model |
-| model_agreement | model against transistors: time to charge 10 pF from 0.6 V to 0.9 V at -12 dBm | at most 15 | % | 0.9183 | 1.638 | 8.778 | tt, ss_cold, ff_hot | yes | model |
-| pce_gain_vs_plain | PCE gain over a plain cross-coupled cell of the same devices, -5 dBm, 10 kOhm | at least 3 (stretch) | points | -0.6738 | -0.6738 | -0.6738 | tt | no | extracted rectifier, other blocks schematic |
-| pce_m20dbm_100k | PCE at -20 dBm delivered, 100 kOhm load on the store | at least 10 (stretch) | % | 44.91 | 51.21 | 66.69 | tt, ss_cold, ff_hot | yes | extracted rectifier, other blocks schematic |
-| pce_search_residual | net store current in the measuring window, as a share of the load current | at most 1 | % | 0.2899 | 0.333 | 0.714 | tt, ss_cold, ff_hot | yes | extracted rectifier, other blocks schematic |
-| pce_search_drift | largest move of a cycle-averaged rectifier level across the measuring window | at most 1 | mV | 0.3491 | 0.3491 | 0.9049 | tt, ss_cold, ff_hot | yes | extracted rectifier, other blocks schematic |
-| pce_delivered | delivered power of the PCE run | -10.1 to -9.9 | dBm | -9.982 | -9.904 | -9.904 | tt, ss_cold, ff_hot | yes | extracted rectifier, other blocks schematic |
-| vout_search_residual | net store current in the measuring window, as a share of the load current | at most 1 | % | 0.05281 | 0.6884 | 0.6884 | tt, ss_cold, ff_hot | yes | extracted rectifier, other blocks schematic |
-| vout_search_drift | largest move of a cycle-averaged rectifier level across the measuring window | at most 1 | mV | 0.1056 | 0.1056 | 0.1877 | tt, ss_cold, ff_hot | yes | extracted rectifier, other blocks schematic |
-| vout_delivered | delivered power of the output-voltage run | -12.1 to -11.9 | dBm | -12.07 | -12.02 | -11.96 | tt, ss_cold, ff_hot | yes | extracted rectifier, other blocks schematic |
-| stress_delivered | delivered power of the en-low stress run | -5.1 to -4.9 | dBm | -5.084 | -4.961 | -4.929 | tt, ss_cold, ff_hot | yes | extracted rectifier, other blocks schematic |
-| stress_delivered_en_high | delivered power of the en-high stress run | -5.1 to -4.9 | dBm | -5.082 | -4.961 | -4.93 | tt, ss_cold, ff_hot | yes | extracted rectifier, other blocks schematic |
-| stress_search_residual | larger net store current of the two steady stress runs, as a share of the load current | at most 1 | % | 0.3273 | 0.3369 | 0.3369 | tt, ss_cold, ff_hot | yes | extracted rectifier, other blocks schematic |
-| pg_first_rise_coldstart | store voltage at the first pg rise of the -12 dBm cold start, inside the rising window | 0.85 to 1.55 | V | 1.042 | 1.355 | 1.65 | tt, ss_cold, ff_hot | no | extracted rectifier, other blocks schematic |
-| pg_first_rise_fast_coldstart | store voltage at the first pg rise of the -5 dBm cold start, inside the rising window | 0.85 to 1.55 | V | 1.229 | 1.473 | 1.717 | tt, ss_cold, ff_hot | no | extracted rectifier, other blocks schematic |
-| pg_first_rise_fast_ramp | store voltage at the first pg rise on a 1 V/us ramp from 0 V, inside the rising window | 0.85 to 1.55 | V | 1.181 | 1.468 | 1.797 | tt, ss_cold, ff_hot | no | schematic |
-| pg_threshold_fall | store voltage at which power-good falls, every mismatch sample at every corner | 0.65 to 1.15 | V | 0.3992 | 0.8937 | 0.9265 | tt, ss_cold, ff_hot (30 samples each) | no | schematic |
-| pg_release | pg falls within 0.5 us of the store crossing the falling threshold at 0.2 V/us | at most 0.5 | us | 1.542 | 2.493 | 2.493 | tt, ss_cold, ff_hot | no | schematic |
-| clamp_headroom | clamp knee (2 uA) above the store level at the first pg rise of the -12 dBm cold start | at least 100 | mV | -96.16 | 79.45 | 226.7 | tt, ss_cold, ff_hot | no | extracted rectifier, other blocks schematic |
-| rail_min_coldstart | lowest load-rail voltage during the -12 dBm cold start | at least -0.2 | V | -0.1513 | -0.1211 | -0.0426 | tt, ss_cold, ff_hot | yes | extracted rectifier, other blocks schematic |
+| coldstart_model | power-good rises from an empty 100 pF store at -12 dBm (model) | at most 30 | us | 2.513 | 4.035 | 6.217 | tt, ss_cold, ff_hot | yes | model |
+| model_agreement | model against transistors: time to charge 10 pF from 0.6 V to 0.9 V at -12 dBm | at most 15 | % | 0.4834 | 2.326 | 8.45 | tt, ss_cold, ff_hot | yes | model |
+| pce_gain_vs_plain | PCE gain over a plain cross-coupled cell of the same devices, -5 dBm, 10 kOhm | at least 3 (stretch) | points | -0.6728 | -0.6728 | -0.6728 | tt | no | extracted rectifier and detector, other blocks schematic |
+| pce_m20dbm_100k | PCE at -20 dBm delivered, 100 kOhm load on the store | at least 10 (stretch) | % | 46.26 | 54.49 | 66.6 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
+| pce_search_residual | net store current in the measuring window, as a share of the load current | at most 1 | % | 0.1026 | 0.1026 | 0.7098 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
+| pce_search_drift | largest move of a cycle-averaged rectifier level across the measuring window | at most 1 | mV | 0.06828 | 0.06828 | 0.6905 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
+| pce_delivered | delivered power of the PCE run | -10.1 to -9.9 | dBm | -9.982 | -9.904 | -9.904 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
+| vout_search_residual | net store current in the measuring window, as a share of the load current | at most 1 | % | 0.08358 | 0.6833 | 0.6833 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
+| vout_search_drift | largest move of a cycle-averaged rectifier level across the measuring window | at most 1 | mV | 0.1035 | 0.1035 | 0.1905 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
+| vout_delivered | delivered power of the output-voltage run | -12.1 to -11.9 | dBm | -12.07 | -12.02 | -11.96 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
+| stress_delivered | delivered power of the en-low stress run | -5.1 to -4.9 | dBm | -5.084 | -4.961 | -4.929 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
+| stress_delivered_en_high | delivered power of the en-high stress run | -5.1 to -4.9 | dBm | -5.082 | -4.961 | -4.93 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
+| stress_search_residual | larger net store current of the two steady stress runs, as a share of the load current | at most 1 | % | 0.2632 | 0.7707 | 0.7707 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
+| pg_first_rise_coldstart | store voltage at the first pg rise of the -12 dBm cold start, inside the rising window | 0.85 to 1.55 | V | 1.077 | 1.259 | 1.602 | tt, ss_cold, ff_hot | no | extracted rectifier and detector, other blocks schematic |
+| pg_first_rise_fast_coldstart | store voltage at the first pg rise of the -5 dBm cold start, inside the rising window | 0.85 to 1.55 | V | 1.32 | 1.496 | 1.619 | tt, ss_cold, ff_hot | no | extracted rectifier and detector, other blocks schematic |
+| pg_first_rise_fast_ramp | store voltage at the first pg rise on a 1 V/us ramp from 0 V, inside the rising window | 0.85 to 1.55 | V | 1.275 | 1.493 | 1.652 | tt, ss_cold, ff_hot | no | extracted detector |
+| pg_threshold_fall | store voltage at which power-good falls, every mismatch sample at every corner | 0.65 to 1.15 | V | 0.6534 | 0.8821 | 1.101 | tt, ss_cold, ff_hot (30 samples each) | yes | extracted detector |
+| pg_release | pg falls within 0.5 us of the store crossing the falling threshold at 0.2 V/us | at most 0.5 | us | 1.492 | 2.452 | 3.475 | tt, ss_cold, ff_hot | no | extracted detector |
+| clamp_headroom | clamp knee (2 uA) above the store level at the first pg rise of the -12 dBm cold start | at least 100 | mV | -47.96 | 175.4 | 191.3 | tt, ss_cold, ff_hot | no | extracted rectifier and detector, other blocks schematic |
+| rail_min_coldstart | lowest load-rail voltage during the -12 dBm cold start | at least -0.2 | V | -0.1376 | -0.08082 | -0.05346 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
 
 ## Typical characteristics
 
 ![PCE against delivered power](datasheet_pce.png)
 
-PCE into 20 kOhm on the store against delivered power. From `make sweeps` at commit 7511e36, simulated on the extracted rectifier with the clamp, detector and load switch as schematics. Each point is the steady-state operating point that the pce bench's search finds, with the net store current within 1% of the load current, the rectifier's cycle-averaged levels settled within 1 mV and the delivered power within 0.1 dB of the target. The search steers by the window's current or, where the store sits on the clamp, by the whole run, and a point is unconverged only when neither converged. 6 of the 18 searches did not converge. Such a point is drawn with a black cross and gives the figures of its search's last run.
+PCE into 20 kOhm on the store against delivered power. From `make sweeps` at commit 5f7a722, simulated on the extracted rectifier and detector with the clamp and load switch as schematics. Each point is the steady-state operating point that the pce bench's search finds, with the net store current within 1% of the load current, the rectifier's cycle-averaged levels settled within 1 mV and the delivered power within 0.1 dB of the target. The search steers by the window's current or, where the store sits on the clamp, by the whole run, and a point is unconverged only when neither converged. 3 of the 18 searches did not converge. Such a point is drawn with a black cross and gives the figures of its search's last run.
 
 | Delivered power, target (dBm) | tt (%) | ss_cold (%) | ff_hot (%) |
 |---|---|---|---|
-| -20 | 15.1 (not converged at -19.60 dBm: residual 1.3%, drift 3.2 mV) | 8.77 (not converged at -20.65 dBm: residual 1.9%, drift 3.2 mV) | 28.7 (not converged at -19.31 dBm: residual 0.86%, drift 11 mV) |
-| -15 | 39.6 (not converged at -14.19 dBm: residual 0.83%, drift 7.9 mV) | 33.7 (not converged at -14.27 dBm: residual 0.023%, drift 24 mV) | 49.4 (not converged at -14.12 dBm: residual 0.25%, drift 1.6 mV) |
-| -12 | 52.5 | 45.6 | 63.7 |
-| -10 | 67.5 | 59.6 | 73.4 |
-| -7 | 60.1 | 66.3 | 51.3 |
+| -20 | 19.2 (not converged at -19.71 dBm: residual 3.5%, drift 9 mV) | 8.91 (not converged at -20.64 dBm: residual 3.1%, drift 3.1 mV) | 26.1 (not converged at -19.47 dBm: residual 2.3%, drift 4.8 mV) |
+| -15 | 34.6 | 29 | 43.8 |
+| -12 | 52.4 | 45.6 | 63.7 |
+| -10 | 67.5 | 59.4 | 73.4 |
+| -7 | 60.2 | 66.4 | 51 |
 | -5 | 40.6 | 45.1 | 35.5 |
 
 ![Store voltage against delivered power](datasheet_vstore.png)
 
-Store voltage into 100 kOhm on the store against delivered power, from the same run (`make sweeps` at commit 7511e36, extracted rectifier with the clamp, detector and load switch as schematics) and the same search. 6 of the 18 searches did not converge. Such a point is drawn with a black cross and gives the figures of its search's last run.
+Store voltage into 100 kOhm on the store against delivered power, from the same run (`make sweeps` at commit 5f7a722, extracted rectifier and detector with the clamp and load switch as schematics) and the same search. 3 of the 18 searches did not converge. Such a point is drawn with a black cross and gives the figures of its search's last run.
 
 | Delivered power, target (dBm) | tt (V) | ss_cold (V) | ff_hot (V) |
 |---|---|---|---|
-| -20 | 0.672 (not converged at -20.56 dBm: residual 0.45%, drift 4.3 mV) | 0.677 (not converged at -19.97 dBm: residual 0.97%, drift 6.2 mV) | 0.815 |
+| -20 | 0.741 | 0.669 | 0.814 |
 | -15 | 1.45 | 1.51 | 1.31 |
 | -12 | 1.54 | 1.64 | 1.4 |
-| -10 | 1.58 (not converged at -9.19 dBm: residual 2.2%, drift 0.43 mV) | 1.67 | 1.45 (not converged at -9.34 dBm: residual 1.2%, drift 0.25 mV) |
+| -10 | 1.57 | 1.67 | 1.45 (not converged at -9.34 dBm: residual 1.2%, drift 0.25 mV) |
 | -7 | 1.61 (not converged at -6.89 dBm: residual 1.2%, drift 0.31 mV) | 1.72 (not converged at -6.07 dBm: residual 1.8%, drift 0.47 mV) | 1.49 |
 | -5 | 1.64 | 1.73 | 1.51 |
 
 ![Cold-start time against available power](datasheet_coldstart.png)
 
-Time for power-good to rise from an empty 100 pF store against available power, from the Verilog-A model, `make records` at commit 951c4a6. Hollow markers above the dotted line mark the 4 runs in which pg did not rise.
+Time for power-good to rise from an empty 100 pF store against available power, from the Verilog-A model, `make records` at commit 5d2fe1e. Hollow markers above the dotted line mark the 4 runs in which pg did not rise.
 
 ## Layout
 
 ![Rectifier layout](rectifier_layout.png)
 
-The rectifier as drawn in Magic, both stages mirrored about the differential axis with each stage's NMOS in its own isolated p-well. This is the layout that is extracted for the benches above. The picture is rendered from the GDS of `make layout` by `doc/layout_png.py`, at commit 0f06fd9.
+The rectifier as drawn in Magic, both stages mirrored about the differential axis with each stage's NMOS in its own isolated p-well.
+
+![Detector layout](detector_layout.png)
+
+The detector as drawn in Magic: the comparator pair and load mirror interdigitated between dummies, the reference row in common centroid inside a p-tap guard ring, and the divider in one row of separate n-wells with a MIM across each element, the MIMs over an n-well tied to the store. These are the layouts that are extracted for the benches above. The pictures are rendered from the GDS of `make layout` by `doc/layout_png.py`, at commits 0f06fd9 (rectifier) and ffe0e88 (detector).

@@ -375,10 +375,11 @@ The first cut's release and centring, tried on the extracted detector
    flipped on the 0.2 V/us fall in 6 of 30 samples (29 of 30 at W = 6 um), and pg fell only with
    the store at 0.39 V, so the bench gave no figure there.
 
-   The bias chain's three MIMs tie its inner nodes to the store, so on a falling store they pull
-   the reference down with it, and the comparator sees no crossing until the store is near 0.4 V.
-   That is the release delay: with the three MIMs removed it stayed at 2.45 us at tt, and with
-   them tied to vss instead it fell to 0.83 us (8 x 8 um) and 0.36 us (16 x 16 um) at tt. Tied to
+   The release delay comes from the reference's bias, whose current falls with the store: on a
+   0.2 V/us fall the reference comes down with the store, and the comparator sees no crossing
+   until the store is near 0.4 V. With the bias chain's three MIMs (now tied to the store) removed
+   the release stayed at 2.45 us at tt, and with them tied to vss, where they hold the chain's
+   nodes through the fall, it fell to 0.83 us (8 x 8 um) and 0.36 us (16 x 16 um) at tt. Tied to
    vss they slow the bias on rises instead, so pg rose later on the 1 V/us ramp (1.587 V at tt),
    which a second kick capacitor and diode into vmid brought back to 1.368, 1.483 and 1.167 V (tt,
    ss_cold, ff_hot). That variant met the release at tt (0.365 us) and ff_hot and the fast-ramp row

@@ -339,8 +339,8 @@ The drawn divider's wells set its ratio at ss_cold
    11 fF from its node to vss. At ss_cold the divider runs on picoamperes, so even the 0.5 mV/us
    ramp divides by those capacitors: on the first extracted detector the rising threshold rose
    from 1.480 V (schematic) to 1.618 V, and on the 1 V/us ramp pg never rose, which voided the
-   bench at that corner (``signoff run signoff/detector.toml`` at commit a8d33c4). Fix: a 22 x 22 um MIM (about 1 pF) across each element, top plate
-   on the upper node. Ideal 1 pF capacitors added to that extracted netlist gave 1.522 V at
+   bench at that corner (``signoff run signoff/detector.toml`` at commit a8d33c4). Fix: a
+   22 x 22 um MIM (about 1 pF) across each element, top plate on the upper node. Ideal 1 pF capacitors added to that extracted netlist gave 1.522 V at
    ss_cold and 1.174 V at tt.
 
 The divider capacitors' bottom plates load the nodes they were meant to steady
@@ -365,30 +365,31 @@ The fourth candidate was drawn too, and its wiring slows it
    about 15 fF of gates, could not carry 10 to 20 fF more of wiring.
 
 The first cut's release and centring, tried on the extracted detector
-   After the detector was drawn, two changes to the first cut were tried by editing its extracted
+   After the detector was drawn, three changes to the first cut were tried by editing its extracted
    netlist (``signoff sim`` on scratch configurations naming the edited netlist, at commit
    c97dd33, not committed). This is the fifth recorded attempt on the detector rows.
 
-   Narrower reference diodes (MR1 and MR2 at W = 6 or 7 um in place of 8 um) lift the reference by
-   about 2% at ss_cold and 4% at ff_hot, which centres the rising threshold in its window: at W = 7
+   Narrower reference diodes (MR1 and MR2 at W = 6 or 7 um in place of 8 um) lift the reference,
+   more at ff_hot than at ss_cold, which centres the rising threshold in its window: at W = 7
    um every ff_hot sample rose at 0.856 to 0.896 V. But at ss_cold the comparator then no longer
    flipped on the 0.2 V/us fall in 6 of 30 samples (29 of 30 at W = 6 um), and pg fell only with
-   the store at 0.39 V, so the bench gave no figure there.
+   the store at 0.39 V, and the bench gave no release figure in those samples.
 
    The release delay comes from the reference's bias, whose current falls with the store: on a
    0.2 V/us fall the reference comes down with the store, and the comparator sees no crossing
-   until the store is near 0.4 V. With the bias chain's three MIMs (now tied to the store) removed
-   the release stayed at 2.45 us at tt, and with them tied to vss, where they hold the chain's
-   nodes through the fall, it fell to 0.83 us (8 x 8 um) and 0.36 us (16 x 16 um) at tt. Tied to
+   until the store is near 0.4 V. With the bias chain's three MIMs (tied to the store in the first
+   cut) removed the release stayed at 2.45 us at tt, and with them tied to vss, where they hold
+   the chain's nodes through the fall, it fell to 0.83 us (8 x 8 um) and 0.36 us (16 x 16 um) at
+   tt. Tied to
    vss they slow the bias on rises instead, so pg rose later on the 1 V/us ramp (1.587 V at tt),
    which a second kick capacitor and diode into vmid brought back to 1.368, 1.483 and 1.167 V (tt,
    ss_cold, ff_hot). That variant met the release at tt (0.365 us) and ff_hot and the fast-ramp row
    at all three corners, but at ss_cold the release stayed at 0.79 us, and under mismatch the
    threshold became rate dependent: in one tt sample pg did not rise on the 0.5 mV/us ramp within
    50 mV of where the 10 mV/us ramp had crossed, and at ss_cold 4 of 30 samples gave no release.
-   At 22 x 22 um (with the second kick) the ss_cold hysteresis fell to 29 mV. The chain carries picoamperes at ss_cold, so
-   any capacitor large enough to hold the reference through a 0.2 V/us fall also sets it on the
-   slow ramps.
+   At 22 x 22 um (with the second kick) the ss_cold hysteresis fell to 29 mV. The chain carries
+   picoamperes at ss_cold, so any capacitor large enough to hold the reference through a 0.2 V/us
+   fall also sets it on the slow ramps.
 
    A lower tap was tried last: MD1..MD5 at W = 48 um and MD6..MD8 at 40 um, so the tap reads a little
    under 5/8 of the store. On the edited extracted netlist of commit 5f7a722 every ff_hot sample rose at 0.883

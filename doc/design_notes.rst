@@ -380,8 +380,8 @@ The first cut's release and centring, tried on the extracted detector
    until the store is near 0.4 V. With the bias chain's three MIMs (tied to the store in the first
    cut) removed the release stayed at 2.45 us at tt, and with them tied to vss, where they hold
    the chain's nodes through the fall, it fell to 0.83 us (8 x 8 um) and 0.36 us (16 x 16 um) at
-   tt. Tied to
-   vss they slow the bias on rises instead, so pg rose later on the 1 V/us ramp (1.587 V at tt),
+   tt. Tied to vss they slow the bias on rises instead, so pg rose later on the 1 V/us ramp
+   (1.587 V at tt),
    which a second kick capacitor and diode into vmid brought back to 1.368, 1.483 and 1.167 V (tt,
    ss_cold, ff_hot). That variant met the release at tt (0.365 us) and ff_hot and the fast-ramp row
    at all three corners, but at ss_cold the release stayed at 0.79 us, and under mismatch the

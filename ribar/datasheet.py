@@ -25,7 +25,7 @@ VSTORE_LOAD_OHM = 100e3
 LAYOUT_PICTURE = "rectifier_layout.png"
 DETECTOR_PICTURE = "detector_layout.png"
 
-# signoff's values.csv names only the schematic, so the netlists behind each bench are kept here
+# signoff's values.csv says only schematic or configured, so the netlists behind each bench are kept here
 EXTRACTED = "extracted rectifier and detector, other blocks schematic"
 EXTRACTED_LONG = "extracted rectifier and detector with the clamp and load switch as schematics"
 SOURCES = {
@@ -440,8 +440,7 @@ def document(specs, corners, values, values_run, points, sweep_run, records, rec
         "as typical. A row is met when every figure holds its limit, and a stretch row gates nothing. "
         f"\"{EXTRACTED}\" means the extracted layouts of the rectifier and the detector (parasitic "
         "capacitance) with the clamp and load switch as schematic netlists with estimated wire loads. A row "
-        "that the run gave "
-        "no figure is marked not measured.", "",
+        "that the run gave no figure is marked not measured.", "",
         characteristics(specs, values), "",
         "## Typical characteristics", "",
         f"![PCE against delivered power]({pictures['pce']})", "", pce, "",
@@ -456,8 +455,9 @@ def document(specs, corners, values, values_run, points, sweep_run, records, rec
         f"![Detector layout]({pictures['detector']})", "",
         "The detector as drawn in Magic: the comparator pair and load mirror interdigitated between dummies, "
         "the reference row in common centroid inside a p-tap guard ring, and the divider in one row of "
-        "separate n-wells with a MIM across each element, the MIMs over an n-well tied to the store. These are the layouts "
-        "that are extracted for the benches above. The pictures are rendered from the GDS of `make layout` by "
+        "separate n-wells with a MIM across each element, the MIMs over an n-well tied to the store. These "
+        "are the layouts that are extracted for the benches above. The pictures are rendered from the GDS of "
+        "`make layout` by "
         f"`doc/layout_png.py`, at commits {layout_run['layout']} (rectifier) and {layout_run['detector']} "
         "(detector).", ""]
     return "\n".join(sections)

@@ -53,7 +53,7 @@ DISPOSITION = {
     "rectifier": "listed in the pending list under crossings_rectifier",
     "clamp": "listed in the pending list under crossings_clamp",
     "detector": "listed in the pending list under detector_crossings (its own configuration runs these "
-                "corners with 30 samples) and detector_redesign",
+                "corners with 30 samples), crossings_detector_ramp and detector_redesign",
     "load_switch": "listed in the pending list under crossings_load_switch_low_store",
 }
 

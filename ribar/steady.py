@@ -42,6 +42,9 @@ POWER_TOLERANCE_DB = 0.1
 DRIFT_LIMIT_V = 1e-3
 COARSE_POWER_DB = 1.0
 COARSE_RESIDUAL = 0.1  # beyond this the delivered power says little: find the store level first
+FINE_RESIDUAL = 0.03  # within this the power is close to its value at the level, so small errors are mended too
+DEFAULT_POWER_GAIN = 1.0  # dB of delivered power per dB of amplitude until two moves of the drive show it
+POWER_GAIN_RANGE = (0.5, 4.0)
 PHASE = "@phase"
 PRECHARGE_FLOOR = 0.02
 SECANT_MIN_STEP_V = 5e-3
@@ -49,6 +52,7 @@ SWING_SHARE = 0.05  # a whole-run store move above this share of the load curren
 MAX_STEP_V = 0.15
 STALL_STEP_V = 2e-4  # a whole-run step below this leaves the precharge where it was
 MAX_RUNS = 30
+MAX_SEARCH_CYCLES = 9000  # after the presettle; with MAX_RUNS it bounds a search's time
 MAIN_SHARE = 0.1  # main rectifier devices against the auxiliary ones, by width
 
 # L-match fixture values, designed at tt for the cold-start point
@@ -95,6 +99,7 @@ class OperatingPoint:
     precharge: float
     runs: int
     converged: bool
+    slope: float = None  # the secant's last slope of net store current against precharge
 
     @property
     def residual(self):
@@ -261,78 +266,98 @@ def scaled_state(state, old, new):
 
 
 def find_operating_point(simulate, target_dbm, amplitude, precharge, load_ohm, log=print,
-                         presettle=PRESETTLE_CYCLES, max_runs=MAX_RUNS, swing_share=SWING_SHARE):
-    """Secant on the precharge inside a power loop; simulate(amplitude, precharge, state, cycles) -> Run.
+                         presettle=PRESETTLE_CYCLES, max_runs=MAX_RUNS, swing_share=SWING_SHARE, state=None, slope=None,
+                         max_cycles=MAX_SEARCH_CYCLES):
+    """Secant on the precharge, steered together with the amplitude; simulate(amplitude, precharge, state, cycles) -> Run.
 
-    The inner loop finds the store's operating point at one amplitude. The outer loop then moves
-    the amplitude by the delivered power's error, over the slope of power against amplitude (in dB)
-    seen so far, since the rectifier's input resistance falls as the drive rises. Every run starts
-    its inner nodes from the end of the previous one, scaled to the new precharge.
+    Every run moves the precharge by secant on the store's net current. Once the store is near its
+    level, the same run also moves the amplitude by the delivered power's error over the slope of
+    power against amplitude (in dB) seen between earlier moves, since the rectifier's input
+    resistance falls as the drive rises. Every run starts its inner nodes from the end of the
+    previous one, scaled to the new precharge. A state and slope from an earlier search of the same
+    bench stand in for the presettle run and the first guess of the slope.
     """
-    first = simulate(amplitude, precharge, None, presettle)
-    state, precharge = first.state, max(first.vstore_v, 0.05)
+    if state is None:
+        first = simulate(amplitude, precharge, None, presettle)
+        state, precharge = first.state, max(first.vstore_v, 0.05)
     default_slope = -2.0 / (load_ohm or 5e3)
-    slope = default_slope
-    powers, runs, result = [], 0, None
-    while runs < max_runs:
-        previous = None
+    slope, gain = slope or default_slope, DEFAULT_POWER_GAIN
+    previous, last_drive, runs, cycles, result = None, None, 0, 0, None
+    sides = {}  # by steering kind: the last precharges with the store rising and falling, at this amplitude
+    settle = SETTLE_CYCLES
+    while runs < max_runs and cycles < max_cycles:
+        result = simulate(amplitude, precharge, scaled_state(state, state.get("vstore", precharge), precharge),
+                          settle + AVERAGE_CYCLES)
+        runs += 1
+        cycles += settle + AVERAGE_CYCLES
+        run_amplitude, run_precharge = amplitude, precharge
         settle = SETTLE_CYCLES
-        while runs < max_runs:
-            result = simulate(amplitude, precharge, scaled_state(state, state.get("vstore", precharge), precharge),
-                              settle + AVERAGE_CYCLES)
-            runs += 1
-            settle = SETTLE_CYCLES
-            state = result.state
-            residual = abs(result.net_current_a) / abs(result.load_current_a)
-            log(f"run {runs}: amp {amplitude:.4g} V, precharge {precharge:.4f} V, delivered {delivered_text(result.delivered_w)}, "
-                f"residual {100 * residual:.2f}%, drift {1e3 * result.drift_v:.2f} mV at {result.drift_node}")
-            # far off in power: mend the amplitude first, unless the store is so far from its level
-            # (or above it, sending power back to the source) that the power means little yet
-            if (result.delivered_w > 0 and residual <= COARSE_RESIDUAL
-                    and abs(measure.dbm(result.delivered_w) - target_dbm) > COARSE_POWER_DB):
-                break
-            if residual <= RESIDUAL_LIMIT:
-                if abs(result.drift_v) <= DRIFT_LIMIT_V:
-                    break
-                # Only the inner levels are still moving: run on from where the last run ended, with a
-                # long settle, since every restart kicks the slow gate nodes by about the same amount.
+        state = result.state
+        residual = abs(result.net_current_a) / abs(result.load_current_a)
+        log(f"run {runs}: amp {amplitude:.4g} V, precharge {precharge:.4f} V, delivered {delivered_text(result.delivered_w)}, "
+            f"residual {100 * residual:.2f}%, drift {1e3 * result.drift_v:.2f} mV at {result.drift_node}")
+        error_db = measure.dbm(result.delivered_w) - target_dbm if result.delivered_w > 0 else None
+        settled = abs(result.drift_v) <= DRIFT_LIMIT_V
+        if residual <= RESIDUAL_LIMIT and settled and error_db is not None and abs(error_db) <= POWER_TOLERANCE_DB:
+            return OperatingPoint(result, amplitude, precharge, runs, True, slope)
+
+        # drive: the power means little while the store is far from its level, or above it and sending power back
+        retune = error_db is not None and abs(error_db) > POWER_TOLERANCE_DB and (
+            residual <= FINE_RESIDUAL or (residual <= COARSE_RESIDUAL and abs(error_db) > COARSE_POWER_DB))
+        if retune:
+            drive = (20 * math.log10(amplitude), error_db)
+            if last_drive is not None and drive[0] != last_drive[0]:
+                found = (drive[1] - last_drive[1]) / (drive[0] - last_drive[0])
+                gain = min(max(found, POWER_GAIN_RANGE[0]), POWER_GAIN_RANGE[1])
+            last_drive = drive
+            amplitude *= 10 ** (max(min(-error_db / gain, 10.0), -10.0) / 20)
+            sides = {}
+
+        # store
+        if residual <= RESIDUAL_LIMIT:
+            # Near its level the store stays put while the drive moves. Where only the inner levels
+            # still move, run on from where the last run ended with a long settle, since every
+            # restart kicks the slow gate nodes by about the same amount.
+            previous = None
+            if not retune:
                 precharge = state.get("vstore", precharge)
                 settle = CREEP_CYCLES
-                continue
-            # Where the store moved far over the whole run, the secant steers by that move. The
-            # window's current alone misleads where the clamp conducts: its sense node lags the
-            # store, so the store swings through its level and the window can catch it passing by.
-            steer, whole_run = result.net_current_a, False
-            if result.run_net_current_a is not None and abs(result.run_net_current_a) > swing_share * abs(result.load_current_a):
-                steer, whole_run = result.run_net_current_a, True
-            if previous and abs(precharge - previous[0]) >= SECANT_MIN_STEP_V:
-                found = (steer - previous[1]) / (precharge - previous[0])
-                # a secant over a short step is mostly run-to-run noise; keep the old slope then
-                if default_slope * 1000 <= found <= default_slope / 10:
-                    slope = found
-            previous = (precharge, steer)
-            step = max(min(-steer / slope, MAX_STEP_V), -MAX_STEP_V)
-            if whole_run and abs(step) < STALL_STEP_V:
-                # The whole run says the store holds its level while the window still misses, so a
-                # restart at the same precharge would repeat the same run: run on in time instead.
-                precharge = state.get("vstore", precharge)
-                continue
-            if precharge <= PRECHARGE_FLOOR and step < 0:
-                break  # no operating point above the floor at this drive
-            precharge = max(precharge + step, PRECHARGE_FLOOR)
-        else:
-            break
-        if not result.delivered_w > 0:
-            break  # no run count left to bring the store down to its level
-        error_db = measure.dbm(result.delivered_w) - target_dbm
-        if abs(error_db) <= POWER_TOLERANCE_DB and residual <= RESIDUAL_LIMIT and abs(result.drift_v) <= DRIFT_LIMIT_V:
-            return OperatingPoint(result, amplitude, precharge, runs, True)
-        powers.append((20 * math.log10(amplitude), measure.dbm(result.delivered_w)))
-        gain = 2.0
-        if len(powers) >= 2 and powers[-1][0] != powers[-2][0]:
-            gain = min(max((powers[-1][1] - powers[-2][1]) / (powers[-1][0] - powers[-2][0]), 1.0), 6.0)
-        amplitude *= 10 ** (max(min(-error_db / gain, 10.0), -10.0) / 20)
-    return OperatingPoint(result, amplitude, precharge, runs, False)
+            continue
+        # Where the store moved far over the whole run, the secant steers by that move. The
+        # window's current alone misleads where the clamp conducts: its sense node lags the
+        # store, so the store swings through its level and the window can catch it passing by.
+        steer, whole_run = result.net_current_a, False
+        if result.run_net_current_a is not None and abs(result.run_net_current_a) > swing_share * abs(result.load_current_a):
+            steer, whole_run = result.run_net_current_a, True
+        if previous and abs(precharge - previous[0]) >= SECANT_MIN_STEP_V:
+            found = (steer - previous[1]) / (precharge - previous[0])
+            # a secant over a short step is mostly run-to-run noise; keep the old slope then
+            if default_slope * 1000 <= found <= default_slope / 10:
+                slope = found
+        # a pair from another amplitude says nothing of this one's slope
+        previous = None if retune else (precharge, steer)
+        step = max(min(-steer / slope, MAX_STEP_V), -MAX_STEP_V)
+        if not retune:
+            # The net current bends sharply where the clamp takes over, so a secant step can jump
+            # past the level; once runs on both sides are known, the step stays between them.
+            side = sides.setdefault(whole_run, [None, None, None])
+            this = 0 if steer > 0 else 1
+            if side[2] == this and side[1 - this]:
+                # the same side twice: halve the far end's weight (Illinois), so the interval shrinks from both ends
+                side[1 - this] = (side[1 - this][0], side[1 - this][1] / 2)
+            side[this], side[2] = (precharge, steer), this
+            below, above = side[:2]
+            if below and above and below[0] < above[0] and not below[0] < precharge + step < above[0]:
+                step = below[0] + (above[0] - below[0]) * below[1] / (below[1] - above[1]) - precharge
+        if whole_run and abs(step) < STALL_STEP_V:
+            # The whole run says the store holds its level while the window still misses, so a
+            # restart at the same precharge would repeat the same run: run on in time instead.
+            precharge = state.get("vstore", precharge)
+            continue
+        if precharge <= PRECHARGE_FLOOR and step < 0 and not retune:
+            break  # no operating point above the floor at this drive
+        precharge = max(precharge + step, PRECHARGE_FLOOR)
+    return OperatingPoint(result, run_amplitude, run_precharge, runs, False, slope)
 
 
 def delivered_text(watts):
@@ -340,18 +365,30 @@ def delivered_text(watts):
     return f"{measure.dbm(watts):.3f} dBm" if watts > 0 else f"{1e6 * watts:.3f} uW (back to the source)"
 
 
+def expected_level(target_dbm, load_ohm, pce=0.6, ceiling=1.55):
+    """First guess of the store level: the load takes pce of the delivered power, and the clamp caps the store."""
+    return min(math.sqrt(pce * 10 ** ((target_dbm - 30) / 10) * load_ohm), ceiling)
+
+
 def initial_amplitude(target_dbm):
     """Open-circuit amplitude of each source half that makes the available power 3 dB above the target."""
     return math.sqrt(200 * 10 ** ((target_dbm + 3 - 30) / 10))
 
 
-def solve(top, target_dbm, load_ohm, precharge, label, log=None, swing_share=SWING_SHARE):
+def solve(top, target_dbm, load_ohm, precharge, label, log=None, swing_share=SWING_SHARE, start=None, same_nodes=False):
+    """One search; start is an earlier search of the same bench near this point, whose amplitude and
+    store level it starts from, and with same_nodes also its rectifier's node voltages and slope."""
     files = signoff_files()
     folder = files["SIGNOFF_DIR"] / label
     simulator = Simulator(top, load_ohm, folder, files["SIGNOFF_HEADER"], files["SIGNOFF_NETLIST"])
     log = log or (lambda line: print(f"{label}: {line}", file=sys.stderr))
-    return find_operating_point(simulator.run, target_dbm, initial_amplitude(target_dbm), precharge, load_ohm, log,
-                                swing_share=swing_share), simulator
+    amplitude, state, slope = initial_amplitude(target_dbm), None, None
+    if start is not None:
+        amplitude, precharge = start.amplitude, start.precharge
+        if same_nodes:
+            state, slope = start.run.state, start.slope
+    return find_operating_point(simulator.run, target_dbm, amplitude, precharge, load_ohm, log,
+                                swing_share=swing_share, state=state, slope=slope), simulator
 
 
 def report(name, value, unit_scale=1.0):

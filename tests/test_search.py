@@ -55,6 +55,24 @@ def test_search_runs_on_until_inner_levels_settle():
     assert len(model.calls) >= 6
 
 
+class NeverSettles(Thevenin):
+    """The inner level keeps moving by the same amount, so every run asks for a long settle."""
+
+    def __call__(self, amplitude, precharge, state, cycles):
+        run = super().__call__(amplitude, precharge, state, cycles)
+        run.drift_v = 5e-3
+        return run
+
+
+def test_search_stops_at_its_cycle_budget():
+    model = NeverSettles()
+    point = steady.find_operating_point(model, -10.0, 0.5, 0.3, 20e3, log=lambda line: None)
+    assert not point.converged
+    spent = sum(call[3] for call in model.calls[1:])
+    assert steady.MAX_SEARCH_CYCLES <= spent < steady.MAX_SEARCH_CYCLES + steady.CREEP_CYCLES + steady.AVERAGE_CYCLES
+    assert any(call[3] == steady.CREEP_CYCLES + steady.AVERAGE_CYCLES for call in model.calls)
+
+
 def test_search_that_cannot_settle_says_so():
     model = Thevenin()
     model.r_out = -1.0  # net current rises with the store: no operating point
@@ -126,3 +144,20 @@ def test_search_runs_on_where_the_whole_run_stalls():
     point = steady.find_operating_point(model, -10.0, 0.5, 0.3, 20e3, log=lambda line: None, swing_share=0.0)
     assert point.converged
     assert point.precharge == pytest.approx(model.operating_point(point.amplitude), rel=0.02)
+
+
+class ClampedStore(Thevenin):
+    """A clamp above 1.0 V sinks 50 times the load's conductance, so the net current bends there."""
+
+    def __call__(self, amplitude, precharge, state, cycles):
+        run = super().__call__(amplitude, precharge, state, cycles)
+        run.net_current_a -= max(precharge - 1.0, 0.0) * 50 / self.r_load
+        return run
+
+
+def test_search_stays_between_runs_on_both_sides_of_a_clamped_level():
+    model = ClampedStore(k=8.0)
+    point = steady.find_operating_point(model, -10.0, 0.5, 0.6, 20e3, log=lambda line: None)
+    assert point.converged
+    assert 1.0 < point.precharge < 1.1
+    assert point.runs <= 12

@@ -4,7 +4,7 @@ from ribar import steady
 
 
 def main():
-    point, simulator = steady.solve(steady.ribar_top(), -10.0, 20e3, 0.8, "pce")
+    point, simulator = steady.solve(steady.ribar_top(), -10.0, 20e3, steady.expected_level(-10.0, 20e3), "pce")
     run = point.run
     gate, device = steady.off_half_vgs(run.plot, steady.rectifier_devices(simulator.cells), run.window)
     steady.print_point(point)

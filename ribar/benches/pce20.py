@@ -4,7 +4,7 @@ from ribar import steady
 
 
 def main():
-    point, _ = steady.solve(steady.ribar_top(), -20.0, 100e3, 0.45, "pce20")
+    point, _ = steady.solve(steady.ribar_top(), -20.0, 100e3, steady.expected_level(-20.0, 100e3), "pce20")
     steady.print_point(point)
 
 

@@ -78,18 +78,23 @@ def main():
     cases["en_low"] = stress(point.run.plot, devices)
     steady.report("pdel_en_low_dbm", measure.dbm(point.run.delivered_w))
     steady.report("residual_en_low_pct", 100 * point.residual)
-    residuals = [100 * point.residual]
+    steady.report("drift_en_low_mv", 1e3 * abs(point.run.drift_v))
+    residuals, drifts = [100 * point.residual], [1e3 * abs(point.run.drift_v)]
     steady.report("vstore_en_low_v", point.run.vstore_v)
 
+    # the en-high store sits on the clamp too, a few millivolts lower, so that search starts where this one ended
     point, _ = steady.solve(steady.ribar_top(en_high=True, load_node="vload"), -5.0, 47e3, 1.6, "stress_en_high",
-                            swing_share=0.0)
+                            swing_share=0.0, start=point, same_nodes=True)
     cases["en_high"] = stress(point.run.plot, devices)
     steady.report("pdel_en_high_dbm", measure.dbm(point.run.delivered_w))
     steady.report("residual_en_high_pct", 100 * point.residual)
+    steady.report("drift_en_high_mv", 1e3 * abs(point.run.drift_v))
     residuals.append(100 * point.residual)
+    drifts.append(1e3 * abs(point.run.drift_v))
     steady.report("vstore_en_high_v", point.run.vstore_v)
 
     steady.report("residual_pct", max(residuals))
+    steady.report("drift_mv", max(drifts))
 
     plot, found = run_coldstart(files, -5.0)
     cases["coldstart"] = stress(plot, devices)

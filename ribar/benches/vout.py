@@ -1,6 +1,6 @@
 """vout bench: store voltage at -12 dBm delivered into 100 kOhm.
 
-The search starts from a 1.2 V store. A parameter named precharge (signoff sim ... --at precharge=0.6)
+The search starts from the store level that a 60% PCE would give, under the clamp. A parameter named precharge (signoff sim ... --at precharge=0.6)
 starts it elsewhere, which shows that the answer does not hang on where the search began.
 """
 
@@ -8,11 +8,9 @@ import os
 
 from ribar import measure, rawfile, steady
 
-START_V = 1.2
-
 
 def main():
-    start = float(os.environ.get("SIGNOFF_PRECHARGE", START_V))
+    start = float(os.environ.get("SIGNOFF_PRECHARGE", steady.expected_level(-12.0, 100e3)))
     point, _ = steady.solve(steady.ribar_top(), -12.0, 100e3, start, "vout")
     run = point.run
     t = rawfile.vector(run.plot, "time")

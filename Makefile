@@ -8,7 +8,7 @@ CONFIG := signoff/ribar.toml
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout test coldstart signoff sim crossings records clean
+.PHONY: all netlists layout test coldstart signoff sim crossings records plain cputime clean
 
 all: netlists layout
 
@@ -55,6 +55,14 @@ crossings: netlists layout
 records: netlists layout
 	signoff sim $(CONFIG) model --out build/records/fit -j 2
 	$(PYTHON) -m ribar.records build/records/fit
+
+# every comparison of the plain bench at tt (one stage and the pair, -5, -10 and -12 dBm), outside CI
+plain: netlists layout
+	signoff sim $(CONFIG) plain --corner tt --at extended=1 --out build/plain
+
+# CPU time of every bench at every corner that a row needs, each on one core, four side by side
+cputime: netlists layout
+	$(PYTHON) -m ribar.cputime -j 4
 
 clean:
 	rm -rf build

@@ -18,11 +18,16 @@ from ribar import measure, model_fit, rawfile, steady
 
 ROOT = steady.ROOT
 PERIOD = steady.PERIOD
-AVAILABLE_DBM = (-20.0, -16.0, -12.0, -8.0, -5.0)
 LEVELS_V = (0.05, 0.25, 0.5, 0.75, 1.0, 1.2, 1.4, 1.6, 1.8)
-FIRST_HOLD_CYCLES = 1500
-HOLD_CYCLES = 600
-WINDOW_CYCLES = 150
+# staircase at each available power in RF cycles: first hold, later holds, early and late windows
+# The gate coupling nodes settle slowly at low drive, so -20 dBm keeps 600-cycle holds. From -12 dBm
+# up, 300-cycle holds move each held current by about 1% of the largest against 600-cycle ones.
+HOLDS = {-20.0: (1500, 600, 150),
+         -16.0: (1200, 400, 100),
+         -12.0: (1000, 300, 100),
+         -8.0: (800, 300, 100),
+         -5.0: (800, 300, 100)}
+AVAILABLE_DBM = tuple(HOLDS)
 COLDSTART_DBM = -12.0
 CHARGE_FROM_V, CHARGE_TO_V = 0.6, 0.9
 FIT_LOAD_F, COMPARE_LOAD_F = 30e-12, 10e-12
@@ -97,12 +102,13 @@ class Bench:
     # rectifier with its store held on a staircase
 
     def rectifier_grid(self, available_dbm):
+        first, hold, window = HOLDS[available_dbm]
         steps, windows, t = [], [], 0.0
         for k, level in enumerate(LEVELS_V):
             steps.append((t + (2e-9 if k else 0.0), level))
-            t += (FIRST_HOLD_CYCLES if k == 0 else HOLD_CYCLES) * PERIOD
+            t += (hold if k else first) * PERIOD
             steps.append((t, level))
-            windows.append((t - 2 * WINDOW_CYCLES * PERIOD, t - WINDOW_CYCLES * PERIOD, t))
+            windows.append((t - 2 * window * PERIOD, t - window * PERIOD, t))
         lines = self.preamble("rectifier, store held on a staircase") + self.drive(available_dbm)
         lines += ["xrect rf_p rf_n vstore 0 rectifier",
                   "vhold vstore 0 pwl(" + " ".join(f"{when:.6g} {level:g}" for when, level in steps) + ")",

@@ -3,10 +3,10 @@
 Each run precharges the store (and every inner node, from the previous run), settles for 200 RF
 cycles and averages over the next 100. The store precharge is moved by secant until the window's
 mean net store current is within 1% of the load current, and the source amplitude is rescaled in
-the same loop until the delivered power is within 0.1 dB of the target. The secant steers by the
+the same runs until the delivered power is within 0.1 dB of the target. The secant steers by the
 window's current, or by the store's change over the whole run where that is large. The
 rectifier's cycle-averaged levels must move by less than 1 mV over the window. Where only they
-still move, the next run settles for 2000 cycles.
+still move, the next run settles for 600 cycles, and any later one for 2000.
 
 A run restarts from the rectifier's node voltages at the end of the previous one, scaled to the
 new precharge. They are taken in the last cycle at the instant the pins sit at the source's
@@ -32,7 +32,8 @@ FREQUENCY = 900e6
 PERIOD = 1 / FREQUENCY
 SETTLE_CYCLES = 200
 AVERAGE_CYCLES = 100
-PRESETTLE_CYCLES = 1200
+PRESETTLE_CYCLES = 600
+FIRST_CREEP_CYCLES = 600
 CREEP_CYCLES = 2000
 MAX_STEP = 20e-12
 ROOT = Path(__file__).resolve().parent.parent
@@ -282,7 +283,7 @@ def find_operating_point(simulate, target_dbm, amplitude, precharge, load_ohm, l
         state, precharge = first.state, max(first.vstore_v, 0.05)
     default_slope = -2.0 / (load_ohm or 5e3)
     slope, gain = slope or default_slope, DEFAULT_POWER_GAIN
-    previous, last_drive, runs, cycles, result = None, None, 0, 0, None
+    previous, last_drive, runs, cycles, creeps, result = None, None, 0, 0, 0, None
     sides = {}  # by steering kind: the last precharges with the store rising and falling, at this amplitude
     settle = SETTLE_CYCLES
     while runs < max_runs and cycles < max_cycles:
@@ -316,12 +317,14 @@ def find_operating_point(simulate, target_dbm, amplitude, precharge, load_ohm, l
         # store
         if residual <= RESIDUAL_LIMIT:
             # Near its level the store stays put while the drive moves. Where only the inner levels
-            # still move, run on from where the last run ended with a long settle, since every
-            # restart kicks the slow gate nodes by about the same amount.
+            # still move, run on from where the last run ended with a longer settle, since every
+            # restart kicks the slow gate nodes by about the same amount. At -10 dBm and above 600
+            # cycles let them settle; at -20 dBm they take microseconds, so later settles are long.
             previous = None
             if not retune:
                 precharge = state.get("vstore", precharge)
-                settle = CREEP_CYCLES
+                settle = CREEP_CYCLES if creeps else FIRST_CREEP_CYCLES
+                creeps += 1
             continue
         # Where the store moved far over the whole run, the secant steers by that move. The
         # window's current alone misleads where the clamp conducts: its sense node lags the

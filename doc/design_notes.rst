@@ -131,6 +131,53 @@ The redesigned clamp put the en-high stress store on the clamp too
    searches then converged with residuals of 0.34%, 0.33% and 0.33% at tt, ss_cold and ff_hot
    (``signoff sim signoff/ribar.toml stress --corner C`` at commits 643fbda and de5da9e).
 
+The power loop mended half the error at a time
+   The amplitude was moved by the delivered power's error over an assumed 2 dB of power per dB of
+   amplitude, and only once the store sat within 1% of its level with its inner levels within
+   1 mV. With the store near its level the power moves about 1 dB per dB (0.9 at pce ss_cold, 0.7
+   in the stress searches), so every move landed halfway, and each one first waited for the
+   store and the gate nodes to settle at the wrong drive. At ss_cold the pce search took 9 runs
+   and two 2000-cycle run-ons for three moves of the drive, and the vout search 13 runs for three
+   (``signoff sim signoff/ribar.toml BENCH --corner ss_cold -j 1`` at 04f439f). Fix: the slope
+   starts at 1 dB per dB and is then taken from the search's own moves, and the amplitude moves
+   in the same run as the precharge once the store is within 3% of its level (10% for an error
+   of more than 1 dB). A run-on waits until the power is inside its 0.1 dB.
+
+The secant jumped across the clamp's knee
+   Near the clamp the net store current bends sharply, so a secant through two runs on the same
+   side overshoots. At ss_cold the vout search went 1.588, 1.738, 1.636, 1.656 and 1.669 V before
+   its residual came under 10% (04f439f, same command). Fix: once runs on both sides of the level
+   are known at one amplitude, the step stays between them (false position, with the far end's
+   weight halved when the same side comes twice), and each steering signal, window or whole run,
+   keeps its own pair of sides (``tests/test_search.py``, case of a clamped store).
+
+The en-high stress search started from scratch
+   It began at the initial amplitude and a 1.6 V store with its own 1200-cycle presettle, though
+   the en-low search had just found the amplitude and a store within 15 mV. At ss_cold it took 11
+   runs, three of them only for the drive (04f439f). Fix: it starts from the en-low point, its
+   rectifier nodes and its secant slope, and converges in 3 to 5 runs.
+
+Run-ons of 2000 cycles were spent where 600 would do
+   The 2000-cycle run-on that let the -20 dBm search settle its gate nodes ran in most searches,
+   four times in the pce20 search at tt and twice in the pce search at ss_cold, though at -10 dBm
+   and above the inner levels settle within a few hundred cycles. Fix: the first run-on settles
+   600 cycles and any later one 2000, and the presettle is 600 cycles. The benches also start
+   from the store level that a 60% PCE would give, capped at 1.55 V by the clamp, in place of
+   fixed guesses 0.3 V or more off at -20 dBm. Every pce, vout, pce20 and stress search then
+   converged at the three corners, pce20 in 10, 16 and 10 runs (tt, ss_cold, ff_hot) with one
+   run-on in all, where it had taken 21, 20 and 9 runs with nine run-ons of 2000 cycles
+   (``signoff sim signoff/ribar.toml BENCH --corner C -j 1`` at d8b1d0e and at 04f439f).
+
+The -20 dBm figure depends on the search's path
+   At ss_cold the search at 04f439f converged at a 0.687 V store and -19.960 dBm (46.26%), and the
+   one at d8b1d0e at 0.666 V and -20.012 dBm (44.79%), both with the residual and the drift inside
+   their limits and at the same amplitude within 0.1%. The gate coupling nodes settle over
+   microseconds at this drive, and a drift limit of 1 mV across 100 cycles does not see an
+   approach slower than that, so two paths can stop at gate levels 20 mV apart. This is not
+   fixed. The stretch row's figure carries about 1.5 points of it at ss_cold, and the -10 dBm
+   figure about 0.7 points (67.39% at -9.904 dBm at 04f439f against 66.67% at -10.014 dBm at
+   d8b1d0e, tt).
+
 Detector
 --------
 

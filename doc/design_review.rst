@@ -23,8 +23,9 @@ First review
      - high
      - Every main gate keeps its AC drive from the opposite RF node through a small coupling
        capacitor; the auxiliary devices set only the DC level of the gate nodes.
-     - ``plain`` bench (stage and pair against the plain cell at -5, -10 and -12 dBm) and the
-       ``pce`` bench's ``vgs_off_max_v`` at every corner.
+     - ``plain`` bench (the pair against the plain cell at -5 dBm in every sign-off, and with
+       ``make plain`` also one stage and both forms at -10 and -12 dBm) and the ``pce`` bench's
+       ``vgs_off_max_v`` at every corner.
    * - R2
      - No stack of three 1.8 V diodes spans the clamp's corner ratio, and the knee was checked
        against the wrong threshold.
@@ -191,3 +192,43 @@ finding now, and whether that check passes today.
      - low
      - Keep it above -0.2 V or list it.
      - Cold-start bench figure ``vload_min_v`` and project row ``rail_min_coldstart``.
+
+Fourth review
+-------------
+
+Held on the drawn and extracted product (commit 04f439f) before the detector is rebuilt. The
+review read the netlists, benches, configurations, model, layout scripts and documents, ran short
+single-corner checks, and measured candidate references at nine corner and temperature points.
+The plan was fixed. This table holds the findings that the sign-off's run time and the searches'
+convergence settle. R19 to R21 and R23 to R27 belong to the detector's rebuild and are not in it
+yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - The -20 dBm figure and the stress search are not gated on convergence: pce20 prints a
+       converged flag that no row reads, and the stress search's drift is printed but not held.
+     - medium
+     - Rows on the residual, drift and delivered power of the -20 dBm search, stretch like its PCE
+       row, and a row on the stress search's drift.
+     - Rows ``pce20_search_residual``, ``pce20_search_drift``, ``pce20_delivered`` (stretch) and
+       ``stress_search_drift``, at the three corners of every sign-off.
+   * - R28
+     - The whole CI run does not fit a two-core machine: the benches of a clean-clone run of
+       04f439f took about 217 minutes of wall time on eight cores, and two -20 dBm searches passed
+       their 20-minute limit, so a stretch figure read "not measured".
+     - high
+     - The whole run is held to 120 CPU-minutes. The searches converge in fewer runs, the plain
+       bench computes only its row in a sign-off, the model's grid holds follow the drive, and each
+       search is bounded by its cycle count, with time-outs set from that bound for a machine twice
+       as slow.
+     - ``.ci/run`` prints its wall and CPU time; the README gives both for a run on eight cores and
+       one restricted to two, and the design notes give each bench's CPU time per corner
+       (``make cputime``).

@@ -19,14 +19,17 @@ from ribar import measure, model_fit, rawfile, steady
 ROOT = steady.ROOT
 PERIOD = steady.PERIOD
 LEVELS_V = (0.05, 0.25, 0.5, 0.75, 1.0, 1.2, 1.4, 1.6, 1.8)
-# staircase at each available power in RF cycles: first hold, later holds, early and late windows
+# staircase at each available power in RF cycles: first hold, later holds, early and late windows,
+# and the highest level held
 # The gate coupling nodes settle slowly at low drive, so -20 dBm keeps 600-cycle holds. From -12 dBm
 # up, 300-cycle holds move each held current by about 1% of the largest against 600-cycle ones.
-HOLDS = {-20.0: (1500, 600, 150),
-         -16.0: (1200, 400, 100),
-         -12.0: (1000, 300, 100),
-         -8.0: (800, 300, 100),
-         -5.0: (800, 300, 100)}
+# Above 1.0 V at -20 dBm and at 1.8 V at -16 dBm the rectifier's current is reversed or within 10 nA
+# of zero at every corner, where the fit has nothing to take, so those levels are not held.
+HOLDS = {-20.0: (1500, 600, 150, 1.0),
+         -16.0: (1200, 400, 100, 1.6),
+         -12.0: (1000, 300, 100, 1.8),
+         -8.0: (800, 300, 100, 1.8),
+         -5.0: (800, 300, 100, 1.8)}
 AVAILABLE_DBM = tuple(HOLDS)
 COLDSTART_DBM = -12.0
 CHARGE_FROM_V, CHARGE_TO_V = 0.6, 0.9
@@ -102,9 +105,10 @@ class Bench:
     # rectifier with its store held on a staircase
 
     def rectifier_grid(self, available_dbm):
-        first, hold, window = HOLDS[available_dbm]
+        first, hold, window, highest = HOLDS[available_dbm]
+        levels = [level for level in LEVELS_V if level <= highest]
         steps, windows, t = [], [], 0.0
-        for k, level in enumerate(LEVELS_V):
+        for k, level in enumerate(levels):
             steps.append((t + (2e-9 if k else 0.0), level))
             t += (hold if k else first) * PERIOD
             steps.append((t, level))
@@ -120,9 +124,9 @@ class Bench:
                       f"meas tran power{k} avg pin from={b:.6g} to={c:.6g}"]
         lines += [".endc", ".end"]
         output = ngspice(self.folder / f"grid{available_dbm:+.0f}", "\n".join(lines) + "\n")
-        values = printed(output, [f"{kind}{k}" for k in range(len(LEVELS_V)) for kind in ("early", "late", "power")])
+        values = printed(output, [f"{kind}{k}" for k in range(len(levels)) for kind in ("early", "late", "power")])
         rows = []
-        for k, level in enumerate(LEVELS_V):
+        for k, level in enumerate(levels):
             late, early = values[f"late{k}"], values[f"early{k}"]
             rows.append(dict(available_dbm=available_dbm, v=level, current=late, power=values[f"power{k}"],
                              settle=abs(late - early)))

@@ -93,10 +93,13 @@ netgen, KLayout and `signoff` must be on the path. These commands do the work:
     make crossings    # each block's shortest bench at the crossed corners, outside CI; writes doc/crossings.rst
     make records      # fits the model at every corner, then its long records; writes doc/records.rst
     make sweeps       # PCE and store voltage against delivered power at every corner, about an hour
+    make plain        # every comparison with the plain cell at tt (one stage and the pair, -5, -10 and -12 dBm)
+    make cputime      # CPU time of every bench at every corner it runs at, table in build/cputime
     make datasheet VALUES_COMMIT=...   # doc/datasheet.md from a whole sign-off run, the sweeps and the records
 
-`make coldstart` prints a progress line while ngspice runs (one to three minutes) and then the
-figures of the run. Its plot shows the store, pg and the load rail.
+`make coldstart` prints a progress line while ngspice runs and then the figures of the run. On a
+fresh clone of commit d8b1d0e it took 252 s of wall time and 252 CPU-s, netlists and layout
+included (an 8-core machine with other simulations beside it). Its plot shows the store, pg and the load rail.
 
 ![Cold start at tt](doc/coldstart_tt.png)
 

@@ -635,6 +635,73 @@ The planted clamp slip ran the model bench past its time limit
    in Python from the written waveform, and that fault run gives t_pg_us = 100 at ff_hot
    (``signoff sim signoff/ribar.toml model --corner ff_hot`` on a patched copy).
 
+Sign-off time
+-------------
+
+The whole CI run did not fit a two-core machine
+   At 04f439f the searching, model, cold-start and plain benches took about 147 CPU-minutes at the
+   three corners (table below), before the clamp fault's reruns and the detector's 226 runs, so a
+   two-core machine would have needed well over an hour for the sign-off, and more than CI's 120
+   minutes once the next rows come. The searches took most of it: the power loop mended half its
+   error a run, the secant overshot at the clamp's knee, the en-high stress search started from
+   scratch and 2000-cycle run-ons ran where 600 would do (entries of Store search above); the pce20
+   searches took 21 and 20 runs at tt and ss_cold in the CI run of b7244e6. The plain bench
+   computed every comparison of these notes though its row needs only the pair at -5 dBm, and the
+   model bench held every level of its rectifier grid for 600 cycles (1500 for the first) at every
+   power. Fix: the search changes of Store search; the plain bench's other comparisons moved to
+   ``make plain``; the model grid's holds follow the drive (600 cycles at -20 dBm, 400 at -16 dBm,
+   300 above) and the -20 and -16 dBm staircases stop at 1.0 and 1.6 V, where the rectifier's
+   current is reversed or within 10 nA of zero at every corner. No row, corner, sample count or
+   limit changed, and the PCE runs still settle 200 cycles and average 100. Each searching bench's
+   time-out comes from its cycle bound (at most 12500 RF cycles with the presettle and run-ons) at
+   about 0.07 CPU-s a cycle, doubled for a machine twice as slow: 30 minutes for pce, vout and
+   pce20 and 130 for the stress bench's two searches and cold start, against 2 to 6 CPU-minutes
+   measured for each.
+
+   CPU time of each bench and corner, user and system time of the sim and all it waited for. The
+   before column is ``signoff sim signoff/ribar.toml BENCH --corner C -j 1`` at 04f439f, seven sims
+   side by side on eight cores; the after column is ``python3 -m ribar.cputime -j 4`` (what ``make
+   cputime`` runs) at b9d764d, four sims side by side on four cores beside a CI run on two others.
+   Both simulate the extracted rectifier and detector with the clamp and load switch as schematics.
+   Benches with no before figure were not timed at 04f439f.
+
+   ============ ======== ============= ============
+   Bench        Corner   Before (s)    After (s)
+   ============ ======== ============= ============
+   pce          tt       351           164
+   pce          ss_cold  420           259
+   pce          ff_hot   251           129
+   vout         tt       287           158
+   vout         ss_cold  301           126
+   vout         ff_hot   219           110
+   pce20        tt       763           179
+   pce20        ss_cold  842           337
+   pce20        ff_hot   197           160
+   plain        tt       568           40
+   stress       tt       544           292
+   stress       ss_cold  785           343
+   stress       ff_hot   446           275
+   model        tt       658           343
+   model        ss_cold  637           348
+   model        ff_hot   660           355
+   coldstart    tt       270           246
+   coldstart    ss_cold  399           383
+   coldstart    ff_hot   200           202
+   all above             8798          4449
+   ============ ======== ============= ============
+
+   The same cputime run gives the rest of the sign-off's benches: the detector bench of ribar 113,
+   126 and 105 s (tt, ss_cold, ff_hot), the load-switch bench 1 s a corner, the rectifier
+   configuration's bench 27, 25 and 30 s, the detector configuration's 8, 6 and 7 s, and the
+   crossed-corner detector runs 111, 96, 154 and 136 s (sf_cold, sf_hot, fs_cold, fs_hot): 5395
+   CPU-s for every bench and corner that a row needs. The whole CI run of b9d764d, with the
+   netlists, layout, tests, DRC, LVS, extraction and the planted faults' reruns, took 1065 s of
+   wall time and 6353 CPU-s (105.9 CPU-minutes) on a clean clone on eight cores, and 3416 s of wall
+   time and 6607 CPU-s (110.1 CPU-minutes) on a clean clone restricted to two cores (``taskset -c
+   0,1 bash .ci/run``), both with an empty HOME and both ending with every verdict as before. The
+   two runs gave the same figures in every row. On two cores the ribar configuration's rows took
+   2500 s of wall time and its two planted faults 654 s.
+
 Kit
 ---
 

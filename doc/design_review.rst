@@ -219,7 +219,8 @@ yet.
      - Rows on the residual, drift and delivered power of the -20 dBm search, stretch like its PCE
        row, and a row on the stress search's drift.
      - Rows ``pce20_search_residual``, ``pce20_search_drift``, ``pce20_delivered`` (stretch) and
-       ``stress_search_drift``, at the three corners of every sign-off.
+       ``stress_search_drift``, at the three corners of every sign-off; all met in the CI run of
+       b9d764d.
    * - R28
      - The whole CI run does not fit a two-core machine: the benches of a clean-clone run of
        04f439f took about 217 minutes of wall time on eight cores, and two -20 dBm searches passed
@@ -229,6 +230,7 @@ yet.
        bench computes only its row in a sign-off, the model's grid holds follow the drive, and each
        search is bounded by its cycle count, with time-outs set from that bound for a machine twice
        as slow.
-     - ``.ci/run`` prints its wall and CPU time; the README gives both for a run on eight cores and
-       one restricted to two, and the design notes give each bench's CPU time per corner
-       (``make cputime``).
+     - ``.ci/run`` prints its wall and CPU time. The CI runs of b9d764d on clean clones took
+       105.9 CPU-minutes on eight cores (1065 s of wall time) and 110.1 CPU-minutes restricted to
+       two (3416 s), both green (README, CI time), and the design notes (Sign-off time) give each
+       bench's CPU time per corner from ``make cputime``.

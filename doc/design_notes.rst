@@ -37,22 +37,28 @@ The off-half gate drive budget is not met
    need four gate nodes or stronger attenuation, which costs efficiency at low power.
 
 The stage and the pair do not beat the plain cell
-   The ``plain`` bench at tt (an earlier single-corner run whose commit was not recorded, schematic, operating-point search on every
-   case, residuals below 1%) puts the product's stage and pair behind the plain cross-coupled
-   cell of the same devices at every power it runs:
+   The ``plain`` bench at tt (``make plain`` at commit b9d764d: the pair is the extracted
+   rectifier, the one stage the rect_stage schematic, and the plain cells are schematics with
+   wire estimates of the same size; operating-point search on every case, residuals below 1%)
+   puts the product's stage and pair behind the plain cross-coupled cell of the same devices at
+   every power where its searches converge:
 
    ======= =================== ======================== ==================
    Power   Pair, RIBAR / plain One stage, RIBAR / plain Pair gain (points)
    ======= =================== ======================== ==================
-   -5 dBm  76.95% / 77.77%     46.45% / 47.39%          -0.82
-   -10 dBm 68.51% / 69.64%     53.52% / 53.96%          -1.13
-   -12 dBm 53.04% / 53.81%     not run                  -0.77
+   -5 dBm  77.54% / 78.14%     47.63% / 48.88%          -0.61
+   -10 dBm 67.83% / 68.52%     no figure (23 runs)      -0.69
+   -12 dBm 53.39% / 53.92%     no figure (30 runs)      -0.53
    ======= =================== ======================== ==================
+
+   The one-stage searches at -10 and -12 dBm, for both cells, did not converge within the
+   search's cycle bound on the L-match designed for the pair, and give no figure.
 
    The cause has not been isolated by a run. Two suspects are the weak b side, where the
    auxiliary PMOS cannot hold an NMOS gate node's minimum (see above), and the drive that the
    coupling capacitor divides away from the main gates. The stretch row ``pce_gain_vs_plain``
-   stays open with its best figure, -0.82 points.
+   stays open with its figure at -5 dBm, -0.61 points (-0.67 in the CI run of b7244e6, -0.82 in
+   an earlier schematic run whose commit was not recorded).
 
 Store search
 ------------

@@ -656,8 +656,8 @@ The whole CI run did not fit a two-core machine
    model bench held every level of its rectifier grid for 600 cycles (1500 for the first) at every
    power. Fix: the search changes of Store search; the plain bench's other comparisons moved to
    ``make plain``; the model grid's holds follow the drive (600 cycles at -20 dBm, 400 at -16 dBm,
-   300 above) and the -20 and -16 dBm staircases stop at 1.0 and 1.6 V, where the rectifier's
-   current is reversed or within 10 nA of zero at every corner. No row, corner, sample count or
+   300 above) and the -20 and -16 dBm staircases stop at 1.0 and 1.6 V, above which the rectifier's
+   current is reversed or within 10 nA of zero at every corner (next entry). No row, corner, sample count or
    limit changed, and the PCE runs still settle 200 cycles and average 100. Each searching bench's
    time-out comes from its cycle bound (at most 12500 RF cycles with the presettle and run-ons) at
    about 0.07 CPU-s a cycle, doubled for a machine twice as slow: 30 minutes for pce, vout and
@@ -707,6 +707,26 @@ The whole CI run did not fit a two-core machine
    0,1 bash .ci/run``), both with an empty HOME and both ending with every verdict as before. The
    two runs gave the same figures in every row. On two cores the ribar configuration's rows took
    2500 s of wall time and its two planted faults 654 s.
+
+Stopping the -20 dBm staircase at 1.0 V moved the low-power records
+   The model's rows stayed met with the staircase stopped at 1.0 V (coldstart_model 4.045, 6.167
+   and 2.519 us and model_agreement 2.54, 7.10 and 0.77% at tt, ss_cold and ff_hot in the CI run of
+   b9d764d), but ``make records`` at b9d764d moved the cold-start records between -20 and -16 dBm
+   available against ``make records`` at 5d2fe1e: at ss_cold, -17 dBm available became -23.09 dBm
+   delivered in place of -22.12 dBm, and the cold start 54.9 us in place of 43.9 us; at tt the
+   moves were below 4%. The records give each available power the delivered power averaged over the
+   held levels up to the corner's rising threshold (1.475 V at ss_cold). At ss_cold and -20 dBm the
+   run delivers 2.6 uW with the store held at 1.2 and 1.4 V against 0.1 to 1.1 uW at 1.0 V and
+   below, so dropping those two levels lowered the -20 dBm average from -29.77 to -33.61 dBm and
+   the drive interpolated at -17 dBm by about 1 dB.
+
+   Holding 1.2 and 1.4 V at -20 dBm again (commit f4e3e78) restored that average but put a forward
+   point of 2.8 nA at 1.2 V into the rectifier fit, whose worst error at ss_cold rose from 2.6% to
+   100% of the -20 dBm group's largest current (model_agreement 6.46% at ss_cold; ``make records``
+   at f4e3e78, stopped after the fit). That change was reverted: the fit keeps its forward points,
+   and the records below -16 dBm available stand as ``make records`` at b9d764d gives them. Which
+   average is nearer a transistor cold start at -17 dBm was not run; the records say how their
+   delivered power is taken.
 
 Kit
 ---

@@ -23,11 +23,10 @@ LEVELS_V = (0.05, 0.25, 0.5, 0.75, 1.0, 1.2, 1.4, 1.6, 1.8)
 # and the highest level held
 # The gate coupling nodes settle slowly at low drive, so -20 dBm keeps 600-cycle holds. From -12 dBm
 # up, 300-cycle holds move each held current by about 1% of the largest against 600-cycle ones.
-# Every level up to the top of the rising window (1.55 V) is held at every power, since the delivered
-# power that the records give each available power is averaged over the held levels up to the
-# corner's rising threshold. Above it (1.6 and 1.8 V at -20 dBm, 1.8 V at -16 dBm) the rectifier's
-# current is reversed or within 10 nA of zero at every corner, where the fit has nothing to take.
-HOLDS = {-20.0: (1500, 600, 150, 1.4),
+# Above 1.0 V at -20 dBm and above 1.6 V at -16 dBm the rectifier's current is reversed or within
+# 10 nA of zero at every corner, where the fit has nothing to take, so those levels are not held (a
+# 2.8 nA forward point at 1.2 V, -20 dBm, ss_cold, took the fit's worst error to 100%).
+HOLDS = {-20.0: (1500, 600, 150, 1.0),
          -16.0: (1200, 400, 100, 1.6),
          -12.0: (1000, 300, 100, 1.8),
          -8.0: (800, 300, 100, 1.8),

@@ -706,7 +706,10 @@ The whole CI run did not fit a two-core machine
    time and 6607 CPU-s (110.1 CPU-minutes) on a clean clone restricted to two cores (``taskset -c
    0,1 bash .ci/run``), both with an empty HOME and both ending with every verdict as before. The
    two runs gave the same figures in every row. On two cores the ribar configuration's rows took
-   2500 s of wall time and its two planted faults 654 s.
+   2500 s of wall time and its two planted faults 654 s. A later 8-core run of a29f044, whose
+   benches are those of b9d764d, gave the same figures in 1107 s of wall time and 6705 CPU-s
+   (111.7 CPU-minutes), so the CPU time of one piece of work moves by about 5% between runs, and
+   the whole run sits 7% to 12% under its budget.
 
 Stopping the -20 dBm staircase at 1.0 V moved the low-power records
    The model's rows stayed met with the staircase stopped at 1.0 V (coldstart_model 4.045, 6.167

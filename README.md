@@ -163,20 +163,24 @@ the pending list. `.ci/run` installs what it uses, builds the netlists and the l
 `signoff/pending`.
 
 <!-- wall time: copied from the CI logs of the runs named here -->
-CI time of the whole run (netlists, layout, tests and the whole sign-off of all four
-configurations with the three planted faults), from `.ci/run` on clean clones of commit b9d764d
-with an empty HOME, as its last line prints it:
+CI time of the whole run (netlists, layout, tests and the whole sign-off of all four configurations
+with the three planted faults), from `.ci/run` on clean clones with an empty HOME, as its last line
+prints it:
 
-| Cores | Wall time | CPU time (user and system, all children) |
-|---|---|---|
-| 8 | 1065 s | 6353 s (105.9 CPU-minutes) |
-| 2 (`taskset -c 0,1 bash .ci/run`) | 3416 s | 6607 s (110.1 CPU-minutes) |
+| Commit | Cores | Wall time | CPU time (user and system, all children) |
+|---|---|---|---|
+| b9d764d | 8 | 1065 s | 6353 s (105.9 CPU-minutes) |
+| b9d764d | 2 (`taskset -c 0,1 bash .ci/run`) | 3416 s | 6607 s (110.1 CPU-minutes) |
+| a29f044 | 8 | 1107 s | 6705 s (111.7 CPU-minutes) |
 
-Both runs ended with the same verdicts and gave the same figures in every row; the results above
-are the 8-core run's. The 8-core run had the machine to itself; beside the 2-core run, other
-simulations of ours ran on the other six cores. The whole run is held to 120 CPU-minutes, so that
-two cores finish in about an hour, inside CI's 120 minutes; the CPU time of each bench and corner
-is in the design notes (Sign-off time), and `make cputime` measures it again.
+The three runs ended with the same verdicts and gave the same figures in every row; the results
+above are the first one's. Commit a29f044 changes only documents, the pending list, records, the datasheet and a
+comment after b9d764d, so its run repeats the same work, and the two 8-core runs show that the CPU
+time of the same work moves by about 5% between runs. The 8-core runs had the machine to
+themselves; beside the 2-core run, other simulations of ours ran on the other six cores. The whole
+run is held to 120 CPU-minutes, so that two cores finish in about an hour, inside CI's 120 minutes;
+the CPU time of each bench and corner is in the design notes (Sign-off time), and `make cputime`
+measures it again.
 
 ## Layout of the repository
 

@@ -174,13 +174,13 @@ prints it:
 | a29f044 | 8 | 1107 s | 6705 s (111.7 CPU-minutes) |
 
 The three runs ended with the same verdicts and gave the same figures in every row; the results
-above are the first one's. Commit a29f044 changes only documents, the pending list, records, the datasheet and a
-comment after b9d764d, so its run repeats the same work, and the two 8-core runs show that the CPU
-time of the same work moves by about 5% between runs. The 8-core runs had the machine to
-themselves; beside the 2-core run, other simulations of ours ran on the other six cores. The whole
-run is held to 120 CPU-minutes, so that two cores finish in about an hour, inside CI's 120 minutes;
-the CPU time of each bench and corner is in the design notes (Sign-off time), and `make cputime`
-measures it again.
+above are the first one's. Commit a29f044 changes only documents, the pending list, records, the
+datasheet and a comment after b9d764d, so its run repeats the same work, and the two 8-core runs
+show that the CPU time of the same work moves by about 5% between runs. The 8-core runs had the
+machine to themselves; beside the 2-core run, other simulations of ours ran on the other six cores.
+The whole run is held to 120 CPU-minutes, so that two cores finish in about an hour, inside CI's
+120 minutes; the CPU time of each bench and corner is in the design notes (Sign-off time), and
+`make cputime` measures it again.
 
 ## Layout of the repository
 

@@ -70,31 +70,28 @@ def run_coldstart(files, available_dbm):
 def main():
     files = steady.signoff_files()
     devices = ip_devices(files["SIGNOFF_NETLIST"])
-    cases = {}
+    cases, points = {}, {}
+
+    def steady_case(case, point):
+        points[case] = point
+        cases[case] = stress(point.run.plot, devices)
+        steady.report(f"pdel_{case}_dbm", measure.dbm(point.run.delivered_w))
+        steady.report(f"residual_{case}_pct", 100 * point.residual)
+        steady.report(f"drift_{case}_mv", 1e3 * abs(point.run.drift_v))
+        steady.report(f"vstore_{case}_v", point.run.vstore_v)
 
     # the store sits on the clamp in both steady cases, whose lag makes the window a poor guide at
     # any distance, so both steer by the whole run
     point, _ = steady.solve(steady.ribar_top(en_high=False), -5.0, None, 1.7, "stress_en_low", swing_share=0.0)
-    cases["en_low"] = stress(point.run.plot, devices)
-    steady.report("pdel_en_low_dbm", measure.dbm(point.run.delivered_w))
-    steady.report("residual_en_low_pct", 100 * point.residual)
-    steady.report("drift_en_low_mv", 1e3 * abs(point.run.drift_v))
-    residuals, drifts = [100 * point.residual], [1e3 * abs(point.run.drift_v)]
-    steady.report("vstore_en_low_v", point.run.vstore_v)
+    steady_case("en_low", point)
 
     # the en-high store sits on the clamp too, a few millivolts lower, so that search starts where this one ended
     point, _ = steady.solve(steady.ribar_top(en_high=True, load_node="vload"), -5.0, 47e3, 1.6, "stress_en_high",
                             swing_share=0.0, start=point, same_nodes=True)
-    cases["en_high"] = stress(point.run.plot, devices)
-    steady.report("pdel_en_high_dbm", measure.dbm(point.run.delivered_w))
-    steady.report("residual_en_high_pct", 100 * point.residual)
-    steady.report("drift_en_high_mv", 1e3 * abs(point.run.drift_v))
-    residuals.append(100 * point.residual)
-    drifts.append(1e3 * abs(point.run.drift_v))
-    steady.report("vstore_en_high_v", point.run.vstore_v)
+    steady_case("en_high", point)
 
-    steady.report("residual_pct", max(residuals))
-    steady.report("drift_mv", max(drifts))
+    steady.report("residual_pct", max(100 * each.residual for each in points.values()))
+    steady.report("drift_mv", max(1e3 * abs(each.run.drift_v) for each in points.values()))
 
     plot, found = run_coldstart(files, -5.0)
     cases["coldstart"] = stress(plot, devices)

@@ -1,7 +1,8 @@
 """vout bench: store voltage at -12 dBm delivered into 100 kOhm.
 
-The search starts from the store level that a 60% PCE would give, under the clamp. A parameter named precharge (signoff sim ... --at precharge=0.6)
-starts it elsewhere, which shows that the answer does not hang on where the search began.
+The search starts from the store level that a 60% PCE would give, under the clamp. A parameter
+named precharge (signoff sim ... --at precharge=0.6) starts it elsewhere, which shows that the
+answer does not hang on where the search began.
 """
 
 import os

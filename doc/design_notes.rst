@@ -57,8 +57,7 @@ The stage and the pair do not beat the plain cell
    The cause has not been isolated by a run. Two suspects are the weak b side, where the
    auxiliary PMOS cannot hold an NMOS gate node's minimum (see above), and the drive that the
    coupling capacitor divides away from the main gates. The stretch row ``pce_gain_vs_plain``
-   stays open with its figure at -5 dBm, -0.61 points (-0.67 in the CI run of b7244e6, -0.82 in
-   an earlier schematic run whose commit was not recorded).
+   stays open with its figure at -5 dBm, -0.61 points (-0.67 in the CI run of b7244e6).
 
 Store search
 ------------
@@ -101,30 +100,29 @@ A store above its level sends power back
 
 With the store on the clamp the window caught the store swinging through its level
    With the store on the clamp (``stress`` bench, -5 dBm, en low, tt), each run starts the clamp's
-   sense node at its DC level for the precharge, but within the run the sense node lags the store
-   by a microsecond or more. A run started below the level overshoots by up to 0.17 V and turns
-   back, so the window's mean current could be near zero while the store was still far from its
-   level. The drift gate never passed, and 30 runs ended with a 9.9% residual and -4.75 dBm
-   delivered (an earlier single-corner run whose commit was not recorded, schematic). Carrying the sense node from run to run, moved
+   sense node at its DC level for the precharge, but within the run the sense node lags the store.
+   A run started below the level overshoots and turns back, so the window's mean current could be
+   near zero while the store was still far from its level. The drift gate never passed, and the
+   search ended at its run limit without converging. Carrying the sense node from run to run, moved
    by the store's change, made it worse: the store moved within each run while the sense node did
-   not, and the shifts ratcheted the sense node to 2.3 V, where the operating point failed
-   (two earlier single-corner runs whose commits were not recorded). Steering the secant by the store's change over
-   the whole run alone stalled the ``vout`` search at a 2% window residual (an earlier run
-   whose commit was not recorded). Fix: the sense node starts from the operating point, and the secant steers
-   by the whole run's change while that exceeds 5% of the load current, and by the window
-   otherwise (``tests/test_search.py``, case of a lagging clamp). ``vout`` then converges at tt
-   and ss_cold (an earlier single-corner run whose commit was not recorded).
+   not, and the shifts ratcheted the sense node up until the operating point failed. Steering the
+   secant by the store's change over the whole run alone stalled the ``vout`` search above its
+   window residual limit. Fix: the sense node starts from the operating point, and the secant
+   steers by the whole run's change while that exceeds 5% of the load current, and by the window
+   otherwise (``tests/test_search.py``, case of a lagging clamp). The ``vout`` search now converges
+   at tt, ss_cold and ff_hot in 9, 7 and 6 runs (CI run of b9d764d, extracted rectifier and
+   detector).
 
 The stress searches need different steering
-   Each restart kicks the coupled gate nodes by up to 80 mV in the first 25 cycles, and with the
-   store on the clamp the store dips by about 28 mV and recovers inside the run. With the hybrid
-   steering above, the en-low search at tt then cycled between residuals of 1.7% and 2.5% and
-   never reached the power loop (-4.76 dBm delivered, an earlier single-corner run whose commit was not recorded), while steering by
-   the whole run alone left the en-high search at ss_cold on a 1.05% residual (an earlier run
-   whose commit was not recorded). Fix: the en-low case, where the store sits on the clamp, steers by the
-   whole run at any distance, and the en-high case uses the hybrid. Every stress search then
-   converges at the three corners, with residuals of 0.07% to 0.77% and the delivered power
-   within 0.1 dB (an earlier single-corner run whose commit was not recorded, schematic).
+   Each restart kicks the coupled gate nodes in the first cycles, and with the store on the clamp
+   the store dips and recovers inside the run. With the hybrid steering above, the en-low search at
+   tt then cycled between residuals above its limit and never reached the power loop, while
+   steering by the whole run alone left the en-high search at ss_cold just above its residual
+   limit. Fix: the en-low case, where the store sits on the clamp, steers by the whole run at any
+   distance, and the en-high case uses the hybrid. Every stress search now converges at the three
+   corners, the larger residual of its two searches 0.04% to 0.56%, and the delivered power within
+   0.1 dB (stress_search_residual and stress_delivered rows, CI run of b9d764d, extracted rectifier
+   and detector).
 
 The redesigned clamp put the en-high stress store on the clamp too
    With the new clamp's lower knee the en-high stress store (47 kOhm on the rail) sits on the

@@ -49,9 +49,11 @@ First review
      - Operating-point search by secant over the precharge inside the power loop, residual
        printed, bench fails above 1%.
      - ``tests/test_search.py`` (known-answer search cases) and the project rows
-       ``*_search_residual``. Two-precharge record: the ``vout`` search at tt started from a
-       1.2 V and from a 0.6 V store ends at 1.50405 V and 1.50414 V (runs ``vout_tt`` and
-       ``vout_r4`` of an earlier run whose commit was not recorded, schematic).
+       ``*_search_residual``. Two-precharge record: the ``vout`` search at tt started from its
+       default 1.55 V store and from a 0.6 V store ends at 1.54025 V and 1.54037 V
+       (``signoff sim signoff/ribar.toml vout --corner tt``, and the same with ``--at
+       precharge=0.6``, at commit a29f044; extracted rectifier and detector, other blocks
+       schematic).
    * - R5
      - A slow comparator adds false hysteresis on a fast ramp, and closing the load drains the
        hysteresis faster than pg can release.

@@ -19,10 +19,20 @@ cload pg 0 10f
 
 .control
 set num_threads=1
-save v(vstore) v(pg) i(vsense)
+save v(vstore) v(pg) i(vsense) v(xdut.vref) v(xdut.vtap) v(xdut.qb)
 
 * coarse ramp, 10 mV/us up to 1.8 V and back
 tran 0.1u 360u 0 0.2u
+
+* comparator's own trip (tap crossing the reference) and the start-up qualifier's let-go (qb
+* through half the store), both quasi-static on the coarse ramp
+meas tran t_trip when v(xdut.vtap)=v(xdut.vref) rise=1 td=1u > /dev/null
+meas tran v_trip find v(vstore) at=t_trip > /dev/null
+let qb_half = v(xdut.qb) - v(vstore)/2
+meas tran t_qual when qb_half=0 fall=1 > /dev/null
+meas tran v_qual find v(vstore) at=t_qual > /dev/null
+set v_trip = "$&v_trip"
+set v_qual = "$&v_qual"
 meas tran t_up when v(vstore)=0.8 rise=1 > /dev/null
 meas tran pg_coarse max v(pg) from=0 to=t_up > /dev/null
 meas tran t_rise when v(pg)=0.4 rise=1 > /dev/null
@@ -99,6 +109,10 @@ meas tran pg_step max v(pg) from=0 to=t_up > /dev/null
 meas tran t_first when v(pg)=0.4 rise=1 > /dev/null
 meas tran v_first find v(vstore) at=t_first > /dev/null
 meas tran idd avg i(vsense) from=10u to=15u > /dev/null
+let qb_half = v(xdut.qb) - v(vstore)/2
+meas tran t_letgo when qb_half=0 fall=1 > /dev/null
+meas tran vref_letgo find v(xdut.vref) at=t_letgo > /dev/null
+meas tran vref_hold find v(xdut.vref) at=14.9u > /dev/null
 meas tran t_cross when v(vstore)=$slow_fall fall=1 td=15u > /dev/null
 meas tran t_drop when v(pg)=0.4 fall=1 td=15u > /dev/null
 
@@ -110,7 +124,12 @@ let pg_ramp_max_v = max(max($pg_coarse, $pg_fast), pg_step)
 let vstore_first_pg_v = v_first
 let idd_1v2_na = 1e9*idd
 let t_release_us = 1e6*(t_drop - t_cross)
+let comp_trip_v = $v_trip
+let qual_release_v = $v_qual
+let qual_margin_mv = 1000*(comp_trip_v - qual_release_v)
+let vref_lag_mv = 1000*(vref_hold - vref_letgo)
 print vth_rise_v vth_fall_v hyst_mv pg_ramp_max_v vstore_first_pg_v idd_1v2_na t_release_us
+print comp_trip_v qual_release_v qual_margin_mv vref_lag_mv
 .endc
 
 .end

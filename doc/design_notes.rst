@@ -214,9 +214,9 @@ The inner nodes of the long qualifier and bias stacks swing below vss
    The qualifier pull-up and the reference bias are each four pfet_01v8_lvt of L = 20 um in
    series. In the -5 dBm cold start of the ``stress`` bench (store rising at about 1 V/us) the
    quasi-static channel charge of those long devices, with nothing but junction capacitance on
-   the nodes between them, pulled qual2 to -1.49 V at tt (2.33 V across a 1.8 V device) and
-   bias3 far enough below vss at ff_hot to put 3.07 V across a device. Both figures come from
-   earlier schematic runs whose commit was not recorded. Fix: a 64 um2 MIM capacitor from each
+   the nodes between them, pulled qual2 well below vss at tt and bias3 far enough below vss at
+   ff_hot to put more than the device limit across a device (schematic runs whose commits were
+   not recorded, so their figures are not kept). Fix: a 64 um2 MIM capacitor from each
    inner node of both stacks to the store. The static thresholds do not see them, but on a fast
    rise the bias ones hold the reference up, so at ss_cold pg rises only when a 1 V/us ramp
    reaches about 1.8 V.
@@ -224,9 +224,9 @@ The inner nodes of the long qualifier and bias stacks swing below vss
 The qualifier let go while the comparator held its start-up state
    With the capacitors above, qb falls later on a rise. On the -12 dBm cold start at tt it fell
    while the starved second stage was still discharging its start-up level, so pg rose at
-   4.13 us, fell for 70 ns and rose again when the store really crossed the threshold (an earlier run
-   whose commit was not recorded). Tying the qualifier's capacitors to vss instead let pg reach 0.39 V at a
-   0.4 V store on the coarse ramp at ff_hot (an earlier single-corner run whose commit was not recorded), so that was dropped. Fix: a
+   once, fell briefly and rose again when the store really crossed the threshold. Tying the
+   qualifier's capacitors to vss instead let pg follow a low store on the coarse ramp at ff_hot,
+   so that was dropped (runs whose commits were not recorded, so no figures are kept). Fix: a
    small lvt NMOS gated by qb holds the second stage low while the qualifier is active, so the
    comparator starts from "not good" when qb lets go.
 
@@ -240,11 +240,10 @@ The detector bench lost its fast-ramp and release figures at ss_cold
    falling slow ramp runs on down to 0.3 V, and the release run lasts 40 us.
 
 Release delay
-   pg releases 2.5 us after the store crosses the falling threshold at tt (2.2 us at ss_cold and
-   1.5 us at ff_hot, detector bench, an earlier single-corner run whose commit was not recorded, schematic), against the 0.5 us budget,
-   because the comparator tail and sink currents are small. The first bench gave 1.1 us at tt.
-   The figure moved with the bench's longer 1.8 V hold and the detector changes above, and their
-   shares were not separated. This stays open.
+   The first cut released pg 2.45 us after the store crossed the falling threshold at tt,
+   3.48 us at ss_cold and 1.49 us at ff_hot (CI run of b9d764d, extracted detector), against the
+   0.5 us budget, because its comparator tail and sink currents fell with the store. The
+   rebuilt detector below fixes this.
 
 A store-independent reference was tried and is not finished
    The reference must not follow the store, yet it must still work at the falling threshold,
@@ -451,6 +450,69 @@ The first cut's release and centring, tried on the extracted detector
    no longer released on the 0.2 V/us fall and simply followed the store down to 0.37 V, so the
    bench gave no figure there and the rising window, sigma and falling rows would lose their
    ss_cold figures. The first cut is kept as drawn.
+
+The detector rebuilt on a native reference
+   The first cut's reference took its current from the store through a fixed device, so it
+   followed the store and tripled the process and temperature spread, and at ff_hot its
+   comparator tripped at 0.810 V, below the qualifier, which then set the threshold (design
+   review R19). The rebuilt detector (xschem/detector.sch from commit 3982671) takes the
+   architecture's reference: two nfet_03v3_nvt 6/0.9 natives at Vgs = 0 over an
+   nfet_g5v0d10v5 6/0.5 diode, three times the measured cell's area for mismatch. The divider is
+   seven 20/1 lvt PMOS diodes with the tap at 4/7 and one element shorted by pg, so the
+   hysteresis is a seventh of the rising threshold. The comparator's tail is gated from vref, so
+   it no longer falls with the store, and the qualifier is a replica of the reference's kind (four
+   0.42/0.9 natives against a thick-oxide NMOS on 6/7 of the store), so its let-go follows the
+   comparator's trip over the corners. The figures below come from hand runs of the detector
+   bench's deck on the netlist of that commit, schematic, at nine corner and temperature points.
+
+   Three choices did not work at first. With four 3/0.9 natives in series (a third of the
+   current) the reference tracked a 1 V/us rise far worse than the two-native cell even
+   unloaded (0.39 V against 0.55 V at 0.8 us at fs, 0 C), so the two-native cell was widened
+   instead. A tail biased from the first cut's lvt PMOS chain fell from 34 to 10 nA as the store
+   came down to the falling threshold, and pg released 0.7 us late at tt; gating the tail from
+   vref fixed it. With an nfet_01v8 input pair the tail node sat at 0.04 V at fs, 0 C (the
+   pair's gates are only 0.59 V high), so the pair is lvt, and an lvt pair with the first cut's
+   1/8 mirror starved the mirror at the sf falling threshold (0.66 V, 364 mV of hysteresis at
+   sf, 0 C), so the mirror is 2/4.
+
+   A 0.25 V store at fs, 70 C let lvt PMOS in the output stage leak pg up to 0.23 V on the fast
+   ramp, above the 0.15 V row. The NOR with qb uses standard-threshold PMOS, and pg's two
+   1.5 um pull-downs hold it at 0.047 V at the worst point.
+
+   The qualifier's let-go, not the reference, limits the margin at fs, 0 C: a 0.42/1 thick-oxide
+   device let go at 0.90 V, 0.14 V below the 1.04 V trip, which mismatch would eat. At 0.7/1 it
+   lets go at 0.87 V there (margin 169 mV) and at 0.65 to 0.81 V elsewhere.
+
+   Idle current at 1.2 V is 210 nA at tt (reference 73, tail 115, qualifier 11, divider 9),
+   against the architecture's 200 nA budget and the specification's 300 nA. An 0.42/10 tail gave
+   188 nA but a 0.49 us release at fs, 0 C, so the release margin was kept. At sf, 70 C the
+   natives draw about 0.5 uA and the detector 1.33 uA, which the idle row does not judge but
+   every cold start at that corner pays.
+
+The reference lags a fast rise at fs, 0 C
+   The natives give 2.7 nA at fs, 0 C, and the comparator's input, the tail device and the
+   diode load vref, so on a 1 V/us rise the reference lags the divider, whose MIMs make it
+   instant. Three kicks were tried on the schematic (hand runs, fs, 0 C and ss, 0 C, figures as
+   the reference's level where the qualifier lets go less its static level):
+
+   * A plain MIM from the store to vref (8 to 18 fF): -20 mV at fs, 0 C and +15 mV at ss, 0 C
+     at the smallest size, and larger ones overshoot by tens of millivolts, because the
+     reference's own diode must sink C dV/dt. On the 0.2 V/us fall the same MIM pulls vref down,
+     so pg released 0.94 us late at fs, 0 C.
+   * A MIM into a diode-connected lvt NMOS (MK) into vref, with an nfet_01v8 catching the kick
+     node on falls: the release is unharmed (0.46 us at fs, 0 C) and the reference's own diode
+     takes the kick once vref reaches its level, so the let-go level is the pair's. The lvt
+     diode's threshold with body effect delays the kick, so the 10 x 10 um MIM leaves vref 22 mV
+     low at fs, 0 C, 14 mV at ss, 0 C and within 9 mV elsewhere. Larger MIMs gain little (12 x
+     12 um and 15 x 15 um: 27 and 24 mV with an earlier qualifier).
+   * The same with a native diode for MK: no threshold, but a native conducts at Vgs = 0 in
+     reverse, so on the fall it pulls vref towards the kick node and the release grew to 0.59
+     and 0.77 us at fs, 0 C.
+
+   The second is kept. The 10 mV target of the architecture for fs, 0 C is missed
+   (``reference_lag_on_ramp``, pending list), but pg still first rises at 1.31 V on that ramp,
+   inside the window, because the reference is low while the store is still rising fast and the
+   qualifier holds pg until 1.18 V.
 
 Bench parameters
    signoff defines vdd before the deck, so ``alterparam`` on a parameter set from {vdd} failed

@@ -201,9 +201,8 @@ Fourth review
 Held on the drawn and extracted product (commit 04f439f) before the detector is rebuilt. The
 review read the netlists, benches, configurations, model, layout scripts and documents, ran short
 single-corner checks, and measured candidate references at nine corner and temperature points.
-The plan was fixed. This table holds the findings that the sign-off's run time and the searches'
-convergence settle. R19 to R21 and R23 to R27 belong to the detector's rebuild and are not in it
-yet.
+The plan was fixed. R22 and R28 were settled by the work on the sign-off's run time and the
+searches' convergence, the others by the detector's rebuild on a native reference.
 
 .. list-table::
    :header-rows: 1
@@ -214,6 +213,31 @@ yet.
      - Severity
      - Fix
      - Covered by
+   * - R19
+     - At ff_hot the start-up qualifier, not the comparator, set the rising threshold: the first
+       cut's tap crossed its reference at 0.810 V and pg rose where qb fell, at 0.8595 V.
+     - high
+     - The detector bench prints the comparator's own trip and the qualifier's let-go, and a row
+       holds the let-go at least 100 mV below the trip. The rebuilt qualifier is a replica of the
+       reference's kind, so both follow the corners together.
+     - Row ``qualifier_margin`` at the three corners of ribar.toml and the six of
+       detector_crossings.toml.
+   * - R20
+     - The stress bench's cold start ran at -5 dBm available, which delivers only -7.2 to
+       -7.9 dBm before pg rises, while the device-voltage row reads "up to -5 dBm delivered".
+     - medium
+     - The cold start runs at the available power that the en-low search found for -5 dBm
+       delivered, and prints and gates its delivered power.
+     - Row ``stress_coldstart_delivered``; ``pg_first_rise_fast_coldstart`` reads that run.
+   * - R21
+     - Nothing bounded the IP's idle drain (689 nA at tt and 1834 nA at ff_hot with the first
+       cut, most of it the clamp), and a pending reason cited a 1 uA budget as if it held at
+       every corner.
+     - medium
+     - A project row on the whole IP's drain at 1.2 V with pg high and en low, from a transient,
+       held at tt and printed at the other corners.
+     - Row ``ip_idle_current`` (bench ``idle``); the reason of
+       ``crossings_load_switch_low_store`` in the pending list was corrected.
    * - R22
      - The -20 dBm figure and the stress search are not gated on convergence: pce20 prints a
        converged flag that no row reads, and the stress search's drift is printed but not held.
@@ -223,6 +247,42 @@ yet.
      - Rows ``pce20_search_residual``, ``pce20_search_drift``, ``pce20_delivered`` (stretch) and
        ``stress_search_drift``, at the three corners of every sign-off; all met in the CI run of
        b9d764d.
+   * - R23
+     - Design-note figures cited runs whose commits were not recorded, and two were stale.
+     - low
+     - Each such figure was rerun and cited, or kept as history without a figure.
+     - Reading the design notes: the detector entries keep their history without those figures,
+       and the first cut's release figures cite the CI run of b9d764d.
+   * - R24
+     - A reference millivolt is about 2.1 mV at the store, so the single native (15.3 mV) or the
+       two-native cell at its measured size (8.9 mV) would miss the sigma target.
+     - high
+     - Two 6/0.9 natives over a 6/0.5 thick-oxide diode, three times the measured cell's area, and
+       an lvt 2/3 input pair; the budget is stated at the store.
+     - Row ``pg_threshold_sigma`` at the three corners of ribar.toml and the six of
+       detector_crossings.toml.
+   * - R25
+     - With a flat threshold near 1.15 V the first rise of a cold start at ff_hot would come within
+       20 to 70 mV of the clamp's 1.269 V knee.
+     - high
+     - The rising threshold is centred near 1.05 V and the level-shift clamp stays.
+     - Row ``clamp_headroom`` at the three corners.
+   * - R26
+     - A whole-IP idle limit at every corner cannot be met, since the clamp alone leaks 1.12 uA
+       at ff_hot and its knee cannot rise.
+     - medium
+     - The idle row holds at tt only and prints the other corners.
+     - Row ``ip_idle_current`` (``corners = ["tt"]``), with every corner printed by the ``idle``
+       bench.
+   * - R27
+     - At fs, 0 C the native gives about 1 nA, so a loaded reference lags a 1 V/us rise, and no
+       ramp row ran at that corner.
+     - high
+     - The ramp rows run at all six corners of detector_crossings.toml, a one-way kick lifts the
+       reference on rises, and a row holds the reference's lag where the qualifier lets go.
+     - Rows ``pg_first_rise_fast_ramp`` and ``pg_low_on_ramp`` in detector_crossings.toml, and
+       ``reference_lag_on_ramp`` at fs_cold, which is pending (design notes, The reference lags a
+       fast rise at fs, 0 C).
    * - R28
      - The whole CI run does not fit a two-core machine: the benches of a clean-clone run of
        04f439f took about 217 minutes of wall time on eight cores, and two -20 dBm searches passed

@@ -32,7 +32,7 @@ SOURCES = {
     "pce": EXTRACTED, "vout": EXTRACTED, "pce20": EXTRACTED, "stress": EXTRACTED,
     "coldstart": EXTRACTED, "plain": EXTRACTED,
     "detector": "extracted detector", "loadsw": "schematic", "clamp": "schematic",
-    "model": "model",
+    "idle": "extracted detector, clamp and load switch schematic", "model": "model",
 }
 
 STYLE = {"tt": ("tab:blue", "o"), "ss_cold": ("tab:green", "s"), "ff_hot": ("tab:red", "^")}

@@ -125,13 +125,13 @@ C {lab_pin.sym} 1020 30 0 1 {name=l67 lab=vqual}
 C {lab_pin.sym} 1020 0 0 1 {name=l68 lab=vstore}
 T {comparator} 1200 -160 0 0 0.4 0.4 {}
 T {MT takes its gate from vref, so the tail does not fall with
-the store: 0.42/8 gives 115 nA at tt and keeps the release
-under 0.5 us at fs, 0 C. The pair is lvt 2/3 so that the
-tail keeps its headroom below a 0.6 V input at cold corners,
-and 6 um2 keeps its offset near 4 mV. The 2/4 mirror still
-has headroom at the sf falling threshold, where an 1/8
-mirror starved the pair. MQR holds comp high (not good)
-until the qualifier lets go.} 1200 460 0 0 0.2 0.2 {}
+the store: 0.42/8 gives 115 nA at tt. The pair is lvt so that
+the tail keeps its headroom below a 0.6 V input at cold
+corners, and 6 um2 keeps the sigma at the store near 12 mV.
+A 2/2 pair released faster but, in a third of the samples at
+sf, 0 C, not before the store was gone. The 2/4 mirror has headroom at the
+sf falling threshold, where an 1/8 mirror starved the pair.
+MQR holds comp high (not good) until the qualifier lets go.} 1200 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 300 0 0 {name=MT L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 270 0 1 {name=l69 lab=tail}
 C {lab_pin.sym} 1280 300 0 0 {name=l70 lab=vref}
@@ -163,9 +163,9 @@ C {lab_pin.sym} 1380 0 0 0 {name=l90 lab=qgood}
 C {lab_pin.sym} 1420 30 0 1 {name=l91 lab=comp}
 C {lab_pin.sym} 1420 0 0 1 {name=l92 lab=vstore}
 T {Schmitt trigger} 1700 -160 0 0 0.4 0.4 {}
-T {Cleans the slow comp edge. The wider pull-down and the long
-feedback pair MSPF and MSNF keep the upper trip low, so comp
-needs less swing when pg releases.} 1700 360 0 0 0.2 0.2 {}
+T {Cleans the slow comp edge. Minimum input devices keep the
+load on comp small, which sets the release delay, and the
+long feedback pair MSPF and MSNF keep the hysteresis small.} 1700 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 0 0 0 {name=MSP1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1720 -30 0 1 {name=l93 lab=vstore}
 C {lab_pin.sym} 1680 0 0 0 {name=l94 lab=comp}
@@ -176,12 +176,12 @@ C {lab_pin.sym} 1720 70 0 1 {name=l97 lab=schp}
 C {lab_pin.sym} 1680 100 0 0 {name=l98 lab=comp}
 C {lab_pin.sym} 1720 130 0 1 {name=l99 lab=sch}
 C {lab_pin.sym} 1720 100 0 1 {name=l100 lab=vstore}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 200 0 0 {name=MSN2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 200 0 0 {name=MSN2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1720 170 0 1 {name=l101 lab=sch}
 C {lab_pin.sym} 1680 200 0 0 {name=l102 lab=comp}
 C {lab_pin.sym} 1720 230 0 1 {name=l103 lab=schn}
 C {lab_pin.sym} 1720 200 0 1 {name=l104 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 300 0 0 {name=MSN1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 300 0 0 {name=MSN1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1720 270 0 1 {name=l105 lab=schn}
 C {lab_pin.sym} 1680 300 0 0 {name=l106 lab=comp}
 C {lab_pin.sym} 1720 330 0 1 {name=l107 lab=vss}

@@ -77,63 +77,75 @@ proc place {name model x y flip args} {
     select clear
 }
 
+proc kind {model} {
+    if {[string match *03v3_nvt $model] || [string match *g5v0d10v5 $model]} {
+        return v
+    }
+    return [string index $model 0]
+}
+
 proc mos {name model x y flip args} {
     set size [dict merge {nf 1} $args]
     place $name $model $x $y $flip {*}$size topc 1 botc 0
-    set kind [string index $model 0]
-    set ::device($name) [dict merge [dict filter $size key w l nf] [dict create kind $kind x $x y $y flip $flip]]
+    set ::device($name) [dict merge [dict filter $size key w l nf] [dict create kind [kind $model] x $x y $y flip $flip]]
 }
 
-# A row of devices, with x the first centre. Neighbours of equal width share a guard ring strip.
-# Rings of unequal height must not overlap in Magic, so those are set 0.3 um apart.
+# A row of devices, with x the first centre. Neighbours of equal width and model share a guard
+# ring strip. Rings of unequal height must not overlap in Magic, so those are set 0.3 um apart.
+# Natives and thick-oxide devices never share a strip: two natives side by side break the native
+# implant's spacing (hvntm.2), and their wider taps need 0.8 um (diff/tap.3).
 proc row {x y flip devices} {
     set previous 0
-    set height 0
+    set last {}
     foreach entry $devices {
         lassign $entry name model w l
-        set half [expr {($l + 0.29) / 2.0 + 0.655}]
+        set ring [expr {[kind $model] eq "v" ? 0.755 : 0.655}]
+        set half [expr {($l + 0.29) / 2.0 + $ring}]
         if {$previous > 0} {
-            set gap [expr {$w == $height ? -0.17 : 0.3}]
+            if {[kind $model] eq "v"} {
+                set gap 0.8
+            } else {
+                set gap [expr {[list $w $model] eq $last ? -0.17 : 0.3}]
+            }
             set x [expr {$x + $previous + $half + $gap}]
         }
         mos $name $model $x $y $flip w $w l $l {*}[lrange $entry 4 end]
         set previous $half
-        set height $w
+        set last [list $w $model]
     }
 }
 
 # Pin positions of a single-finger device: l and r are the strip ends on the wiring side,
 # g the middle of the gate contact, t the left guard ring strip (drawn with viagl).
+# Strip pins sit 0.1 um outside the strip's centre. At L = 0.5 a gate wire between the strips
+# then keeps metal1 spacing from a strip's via pad, and a strip's wire from the gate's pad.
 proc pin {spec} {
     if {[llength $spec] == 2} {
         return $spec
     }
     lassign [split $spec .] name terminal
     dict with ::device($name) {}
-    if {$kind eq "n"} {
-        set offset 0.155
-        set gap 0.16
-        set ring 0.715
-    } else {
-        set offset 0.18
-        set gap 0.205
-        set ring 0.74
+    switch $kind {
+        n {lassign {0.155 0.16 0.715 0.57} offset gap ring inset}
+        p {lassign {0.18 0.205 0.74 0.57} offset gap ring inset}
+        v {lassign {0.155 0.16 0.895 0.67} offset gap ring inset}
     }
     set pitch [expr {$l + 0.29}]
     set side [expr {$flip ? -1 : 1}]
+    set end [expr {$y - $side * ($w / 2.0 + $offset - 0.1)}]
     switch $terminal {
-        l {list [expr {$x - $pitch / 2.0}] [expr {$y - $side * ($w / 2.0 + $offset - 0.1)}]}
-        r {list [expr {$x + $pitch / 2.0}] [expr {$y - $side * ($w / 2.0 + $offset - 0.1)}]}
+        l {list [expr {$x - $pitch / 2.0 - 0.1}] $end}
+        r {list [expr {$x + $pitch / 2.0 + 0.1}] $end}
         g {list $x [expr {$y + $side * ($w / 2.0 - $offset + $gap + 0.115)}]}
-        t {list [expr {$x - $pitch / 2.0 - 0.57}] [expr {$y - $side * ($w / 2.0 + $ring - 0.2)}]}
+        t {list [expr {$x - $pitch / 2.0 - $inset}] [expr {$y - $side * ($w / 2.0 + $ring - 0.2)}]}
     }
 }
 
 # Gate contact tied to the strip on one side (diode connection, or a dummy when both)
 proc jumper {name side} {
     dict with ::device($name) {}
-    set offset [expr {$kind eq "n" ? 0.155 : 0.18}]
-    set gap [expr {$kind eq "n" ? 0.16 : 0.205}]
+    set offset [expr {$kind eq "p" ? 0.18 : 0.155}]
+    set gap [expr {$kind eq "p" ? 0.205 : 0.16}]
     set top [expr {$w / 2.0 - $offset}]
     set inner [expr {$l / 2.0 - 0.3}]
     set outer [expr {$l / 2.0 + 0.26}]
@@ -185,274 +197,216 @@ proc guard {x0 y0 x1 y1} {
 set nlvt nfet_01v8_lvt
 set nstd nfet_01v8
 set plvt pfet_01v8_lvt
+set pstd pfet_01v8
+set native nfet_03v3_nvt
+set thick nfet_g5v0d10v5
 
-# supply spines on the left edge
+# supply spines on the left edge, and vss down the right side of the reference
 set vss_x 1.0
 set vstore_x 2.4
-spine vss $vss_x -4.5 56.8 0.8
-spine vstore $vstore_x -0.5 67.1 0.8
+set band_vss 68.0
+spine vss $vss_x -4.5 17.57 0.8
+spine vstore $vstore_x 7.73 21.17 0.8
 
 # Divider
-# MD1..MD8 as two 20 um fingers each, every one in its own n-well tied to its source, with a
-# dummy at each end. Sources are strapped in metal2 at +4, drains at -4, and each source strap
-# drops to the next element's drain strap in the gap between the wells.
-# Each well puts about 11 fF from its node to vss. The 1 pF capacitors CD1..CD8 across the
-# elements make this small, so the division holds on slow ramps at ss_cold.
-set pitch 5.6
-set divider_x 8.125
-set divider {dummy_left MD1 MD2 MD3 MD4 MD5 MD6 MD7 MD8 dummy_right}
-set gaps {vss div1 div2 div3 vqual vtap div6 div7 vstore}
+# MD1..MD7 in one row between dummies, each in its own n-well with the well tied to its source.
+# Every element's source strip, its well tie and the next element's drain strip are one metal1
+# bar at the bottom, and each node leaves from the middle of its gap.
+set pitch 4.6
+set divider_x 6.8
+set bar -9.6
+set divider {dummy_left MD1 MD2 MD3 MD4 MD5 MD6 MD7 dummy_right}
+set gaps {vss div1 div2 div3 vtap div5 vqual vstore}
 set index 0
 foreach name $divider {
-    set x [expr {$divider_x + $index * $pitch}]
-    mos $name $plvt $x 0 0 w 20 l 1 nf 2 viagr 100
-    # gate contacts joined and tied to the middle (drain) strip
-    rect metal1 [expr {$x - 1.125}] 10.025 [expr {$x + 1.125}] 10.255
-    rect metal1 [expr {$x - 0.115}] 9.7 [expr {$x + 0.115}] 10.1
+    mos $name $plvt [expr {$divider_x + $index * $pitch}] 0 0 w 20 l 1 viagr 100
     incr index
 }
-
-# dummies: every strip, the gate and the well on vstore
-foreach name {dummy_left dummy_right} {
-    set x [dict get $device($name) x]
-    foreach offset {-1.29 0 1.29 1.86} {
-        via via1 vstore [expr {$x + $offset}] 4
-    }
-}
-set x [dict get $device(dummy_left) x]
-wire metal2 vstore $vstore_x 3.85 [expr {$x + 2.02}] 4.15
-via via2 vstore $vstore_x 4
-
-set index 1
-foreach net $gaps {
+for {set index 0} {$index < 8} {incr index} {
     set x [expr {$divider_x + $index * $pitch}]
-    set left [expr {$x - $pitch}]
-    if {$index < 9} {
-        # drain strap of this element, reaching left into its gap
-        via via1 $net $x -4
-        set reach [expr {$index == 1 ? $vss_x : $left + 2.65}]
-        wire metal2 $net $reach -4.15 [expr {$x + 0.16}] -3.85
-    }
-    if {$index > 1} {
-        # source strap and well tie of the element on the left, down to the gap
-        foreach offset {-1.29 1.29 1.86} {
-            via via1 $net [expr {$left + $offset}] 4
-        }
-        wire metal2 $net [expr {$left - 1.45}] 3.85 [expr {$left + 2.95}] 4.15
-        wire metal2 $net [expr {$left + 2.65}] -4.15 [expr {$left + 2.95}] 4.15
-    }
-    incr index
+    wire metal1 [lindex $gaps $index] [expr {$x + 0.53}] [expr {$bar - 0.16}] [expr {$x + $pitch - 0.53}] [expr {$bar + 0.16}]
+    jumper [lindex $divider [expr {$index + 1}]] l
 }
-via via1 vss $vss_x -4
-via via2 vss $vss_x -4
-foreach {net gap} {vqual 4 vtap 5} {
-    via via2 $net [expr {$divider_x + $gap * $pitch + 2.8}] 0
+dummy dummy_left
+dummy dummy_right
+set x [expr {$divider_x + 8 * $pitch}]
+wire metal1 vstore [expr {$x + 0.53}] [expr {$bar - 0.16}] [expr {$x + 1.33}] [expr {$bar + 0.16}]
+track vss -4 {dummy_left.l} [list $vss_x]
+foreach index {1 2 3 4 5 6} {
+    set drop($index) [expr {$divider_x + $index * $pitch + $pitch / 2}]
+    via {via1 via2} [lindex $gaps $index] $drop($index) $bar
 }
-set x [dict get $device(dummy_right) x]
-wire metal2 vstore [expr {$x - 2.95}] 3.85 [expr {$x + 2.02}] 4.15
-set top_gap [expr {$x - 2.8}]
-via via2 vstore $top_gap 0
-spine vstore $top_gap -0.27 21.27
-
-# MH shorts the top element while pg is high
-# The slot around MH is clear for L = 20 um, and its wires follow its length.
-mos MH $plvt 73.5 -15 1 w 0.42 l 0.5 viagl 100
-set x [expr {$divider_x + 9 * $pitch - 2.8}]
-wire metal2 vstore [expr {$x - 0.15}] -12.65 [expr {$x + 0.15}] 4.15
-track vstore -12.5 {MH.l MH.t} {} [list $x]
-set x [expr {$divider_x + 8 * $pitch - 2.8}]
-wire metal2 div7 [expr {$x - 0.15}] -13.25 [expr {$x + 0.15}] 4.15
-track div7 -13.1 {MH.r} {} [list $x]
-track pgb -16.5 {MH.g} {85.5}
 
 # Comparator and logic, NMOS row
-# The pair is MP1 MP2 MP2 MP1 (W = 1 fingers) between dummies. This row is upside down, so
-# all its wires leave upwards into the channel shared with the PMOS row.
+# The pair is MP1 MP2 MP2 MP1 (W = 1 fingers) between dummies, right above the reference, with
+# the Schmitt trigger's input devices between the two halves of MP2, so that comp stays a few
+# micrometres long. This row is upside down: its strips end in the channel above, its gates
+# face the vref and vtap tracks below.
 set yn 14.5
-row 20.0 $yn 1 [list \
-    [list nd1 $nstd 1 2 viagl 100] [list MP1a $nstd 1 2] [list MP2a $nstd 1 2] \
-    [list MP2b $nstd 1 2] [list MP1b $nstd 1 2] [list nd2 $nstd 1 2]]
-row 62.0 $yn 1 [list \
-    [list MQN $nstd 1 1 viagl 100] [list MS $nlvt 4 1] [list MSN1 $nlvt 0.42 1] [list MSN2 $nlvt 0.42 1] \
-    [list MSNF $nlvt 0.42 1] [list MQR $nlvt 0.42 1] [list MO1N $nlvt 1.5 1] [list MO2N $nlvt 1.5 1] \
-    [list MI1N $nlvt 0.42 1]]
+row 24.7 $yn 1 [list \
+    [list MQIN $nlvt 0.42 0.5 viagl 100] [list MI2N $nlvt 0.42 0.5] [list MO2N $nlvt 1.5 0.5] \
+    [list MO1N $nlvt 1.5 0.5] [list MI1N $nlvt 0.42 0.5] [list MSNF $nlvt 0.42 2]]
+row 45.0 $yn 1 [list \
+    [list nd1 $nlvt 1 3] [list MP1a $nlvt 1 3] [list MP2a $nlvt 1 3] [list MSN2 $nlvt 1 0.5] \
+    [list MSN1 $nlvt 1 0.5] [list MP2b $nlvt 1 3] [list MP1b $nlvt 1 3] [list nd2 $nlvt 1 3] [list MT $nlvt 0.42 8]]
 dummy nd1
 dummy nd2
 
 # Comparator and logic, PMOS row
-# The load mirror is ML1 ML2 ML2 ML1 (W = 0.5 fingers) between dummies, all in one n-well on vstore.
-set yp 26.0
-row 10.8 $yp 0 [list \
-    [list pd1 $plvt 0.5 8 viagl 100] [list ML1a $plvt 0.5 8] [list ML2a $plvt 0.5 8] \
-    [list ML2b $plvt 0.5 8] [list ML1b $plvt 0.5 8] [list pd2 $plvt 0.5 8] \
-    [list MG $plvt 0.42 4] [list MSP1 $plvt 0.42 1] [list MSP2 $plvt 0.42 1] [list MSPF $plvt 0.42 1] \
-    [list MO1P $plvt 0.42 1] [list MO2P $plvt 0.42 1] [list MI1P $plvt 0.42 1]]
+# The load mirror is ML1 ML2 ML2 ML1 (W = 1 fingers) between dummies, above the pair, with the
+# Schmitt trigger's PMOS inputs and MQR between the halves of ML2. All share one n-well on
+# vstore with the logic, whose devices sit right above their NMOS partners. MH sits alone at
+# the left end: its slot is clear for L = 20 um, and every wire of it follows its pins.
+set yp 23.7
+mos MH $plvt 12.5 $yp 0 w 0.42 l 0.5 viagl 100
+row 24.7 $yp 0 [list \
+    [list MQIP $plvt 0.42 0.5 viagl 100] [list MI2P $plvt 0.42 0.5] [list MO2P $pstd 0.42 0.5] \
+    [list MO1P $pstd 0.42 0.5] [list MI1P $plvt 0.42 0.5] [list MSPF $plvt 0.42 2] [list pd1 $plvt 1 4] \
+    [list ML1a $plvt 1 4] [list ML2a $plvt 1 4] [list MSP2 $plvt 0.42 0.5] [list MSP1 $plvt 0.42 0.5] \
+    [list MQR $pstd 0.42 0.5] [list ML2b $plvt 1 4] [list ML1b $plvt 1 4] [list pd2 $plvt 1 4]]
 dummy pd1
 dummy pd2
 jumper ML1a r
 jumper ML1b l
 
+# A pin's x at height y, for a track that meets a riser
+proc at {spec y} {
+    return [list [lindex [pin $spec] 0] $y]
+}
+
+# A metal1 riser from a pin straight to a pin of the other row, or to height to
+proc riser {net from to} {
+    lassign [pin $from] x y0
+    set y1 [expr {[string is double $to] ? $to : [lindex [pin $to] 1]}]
+    wire metal1 $net [expr {$x - 0.115}] $y0 [expr {$x + 0.115}] $y1
+}
+
+# A metal1 bar across the ring between the strip ends of two neighbours
+proc bridge {net left right} {
+    lassign [pin $left] x0 y
+    lassign [pin $right] x1
+    set side [expr {$y > [dict get $::device([lindex [split $left .] 0]) y] ? 1 : -1}]
+    wire metal1 $net [expr {$x0 - 0.115}] [expr {$y + $side * 0.1}] [expr {$x1 + 0.115}] [expr {$y - $side * 0.2}]
+}
+
+# logic: inverter pairs joined straight across the channel
+foreach {net n p} {qb MQIN.g MQIP.g qgood MQIN.r MQIP.r pg MI2N.g MI2P.g pgb MI2N.r MI2P.r pg MO2N.l MO2P.l \
+        qb MO2N.g MO2P.g bad MO1N.g MO1P.g bad MI1N.l MI1P.l sch MI1N.g MI1P.g sch MSNF.g MSPF.g} {
+    riser $net $n $p
+}
+bridge vss MO2N.r MO1N.l
+bridge nor MO2P.r MO1P.l
+bridge schn MSN2.r MSN1.l
+bridge schp MSP2.r MSP1.l
+
 # channel, NMOS side
-set y 18.0
-track vss $y {nd1.t nd1.l nd2.r MQN.t MQN.l MS.l MSN1.l MQR.l MO1N.l MO2N.r MI1N.l} [list $vss_x 73.9]
-set y 18.6
-track tail $y {MP1a.l MP2a.l MP2b.r MP1b.r} {21.0}
-track vmid $y {MS.g} {40.5}
-track sch $y {MSN2.r MSNF.g MO1N.g} {75.0}
-track pgb $y {MI1N.r} {85.5}
-set y 19.2
-track vref $y {MP1a.g MP1b.g} {36.0}
-track gain $y {MS.r MSN1.g MSN2.g MQR.r} {68.0}
-track pg $y {MO1N.r MO2N.l MI1N.g} {80.0}
-set y 19.8
-track mirror $y {MP1a.r MP1b.l} {31.0}
-track vqual $y {MQN.g} {33.325}
-track qb $y {MQN.r MQR.g MO2N.g} {93.5}
-set y 20.4
-track vtap $y {MP2a.g MP2b.g} {38.925}
-track schn $y {MSN1.r MSN2.l MSNF.l}
-set y 21.0
-track comp $y {MP2a.r MP2b.l} {32.0}
-track vstore $y {MSNF.r} [list 72.0 $top_gap]
+# comp runs on the tracks next to the rows, with no other track beside it
+track comp 16.1 {MP2a.r MSN2.g MSN1.g MP2b.l} {58.3}
+track bad 16.1 [list [at MO1N.g 16.1] [at MI1N.l 16.1]]
+track pg 16.7 [list [at MI2N.g 16.7] [at MO2N.l 16.7] MO1N.r]
+track vstore 16.7 {MSNF.l} {34.0}
+track vss 17.3 {MQIN.t MQIN.l MI2N.l MO2N.r MI1N.r nd1.l MSN1.r nd2.r MT.r} [list $vss_x 35.6 $band_vss]
+track schn 17.9 {MSNF.r MSN2.r}
+track sch 18.5 [list [at MI1N.g 18.5] [at MSNF.g 18.5] MSN2.l [at MSP2.l 18.5]]
+riser sch MSP2.l 18.5
+track tail 19.1 {MP1a.l MP2a.l MP2b.r MP1b.r MT.l}
+track mirror 19.7 [list MP1a.r MP1b.l [at ML1a.r 19.7]]
+riser mirror ML1a.r 19.7
 
 # channel, PMOS side
-set y 24.0
-track vstore $y {pd1.t pd1.l ML1a.l ML2a.l ML2b.r ML1b.r pd2.l MG.l MSP1.l MO1P.l MI1P.l} [list $vstore_x 72.0]
-set y 23.4
-track mirror $y {ML1a.r ML2a.g ML2b.g ML1b.l} {31.0}
-track gain $y {MG.r MSP1.g MSP2.g} {68.0}
-track sch $y {MSP2.r MSPF.g MO1P.g} {75.0}
-track qb $y {MO2P.g} {93.5}
-set y 22.8
-track comp $y {ML2a.r ML2b.l MG.g} {32.0}
-track schp $y {MSP1.r MSP2.l MSPF.l}
-track nor $y {MO1P.r MO2P.l}
-track pgb $y {MI1P.r} {85.5}
-set y 22.2
-track vss $y {MSPF.r} {73.9}
-track pg $y {MO2P.r MI1P.g} {80.0}
-
-# links between the two sides of the channel
-foreach {net x y0 y1} {mirror 31.0 19.8 23.4 comp 32.0 21.0 22.8 gain 68.0 19.2 23.4 \
-        vstore 72.0 21.0 24.0 vss 73.9 18.0 22.2 sch 75.0 18.6 23.4 pg 80.0 19.2 22.2} {
+track schp 20.3 {MSPF.r MSP2.r}
+track vstore 20.9 {MH.t MH.l MQIP.t MQIP.l MI2P.l MO1P.r MI1P.r pd1.l ML1a.l ML2a.l MSP1.r MQR.l \
+    ML2b.r ML1b.r pd2.r} [list $vstore_x 34.0]
+track vqual 21.5 {MH.r} {36.7}
+track vss 22.1 {MSPF.l} {35.6}
+track comp 22.1 {ML2a.r MSP2.g MSP1.g MQR.r ML2b.l} {58.3}
+foreach {net x y0 y1} {comp 58.3 16.1 22.1 vstore 34.0 16.7 20.9 vss 35.6 17.3 22.1} {
     spine $net $x [expr {$y0 - 0.27}] [expr {$y1 + 0.27}]
 }
-spine vqual 33.325 -0.27 20.07
-spine vtap 38.925 -0.27 20.67
-spine pgb 85.5 -16.77 23.07
+
+# above the PMOS row: the mirror's gates, pgb to MH and qgood to MQR
+set y [expr {$yp + 1.6}]
+track mirror $y {ML1a.g ML2a.g ML2b.g ML1b.g}
+track pgb $y [list MH.g [at MI2P.r $y]]
+riser pgb MI2P.r $y
+set y [expr {$yp + 2.2}]
+track qgood $y [list MQR.g [at MQIP.r $y]]
+riser qgood MQIP.r $y
 
 # Reference
-# MT MR2 MR1 MR1 MR2 MT (W = 4 fingers, common centroid) between dummies, with MK at the left
-# end. This row is upside down below its channel, and the bias chain MB1..MB4 is above it.
-set yr 31.5
-row 12.0 $yr 1 [list \
-    [list MK $nlvt 0.42 0.5 viagl 100] [list rd1 $nlvt 4 1] [list MTa $nlvt 4 1] [list MR2a $nlvt 4 1] \
-    [list MR1a $nlvt 4 1] [list MR1b $nlvt 4 1] [list MR2b $nlvt 4 1] [list MTb $nlvt 4 1] [list rd2 $nlvt 4 1]]
-dummy rd1
-dummy rd2
+# MN1 and MN2 beside the diode MD, gates joined along the top, with the kick devices MK and MKR,
+# all inside one p-tap guard ring right under the pair. vref runs on one track between the ring
+# and the pair, and MT takes it at the near end of its long gate contact.
+set yr 6.5
+row 50.5 $yr 0 [list [list MN1 $native 6 0.9] [list MN2 $native 6 0.9] [list MD $thick 6 0.5]]
+row 62.0 [expr {$yr + 2.0}] 1 [list [list MK $nlvt 0.42 0.5] [list MKR $nstd 0.42 0.5 viagr 100]]
+jumper MN2 r
+jumper MD l
 jumper MK r
-jumper MR2a l
-jumper MR1a r
-jumper MR1b l
-jumper MR2b r
+jumper MKR r
+lassign [pin MN1.g] x0 y
+lassign [pin MD.g] x1
+wire metal1 vref [expr {$x0 - 0.43}] [expr {$y - 0.115}] [expr {$x1 + 0.23}] [expr {$y + 0.115}]
+lassign [pin MT.g] x y
+track vref 12.0 [list MN2.g MK.l MP1a.g MP1b.g [list [expr {$x - 3.5}] $y]]
 
-set yb 38.5
-row 16.8 $yb 0 [list [list MB1 $plvt 0.42 20 viagb 100] [list MB2 $plvt 0.42 20] \
-    [list MB3 $plvt 0.42 20] [list MB4 $plvt 0.42 20]]
+# vstore across the divider
+track vstore 8 [list [at dummy_right.l 8] MN1.l] [list $vstore_x]
 
-set y 34.8
-track vss $y {MK.t rd1.l MTa.l MR2a.r MR2b.l MTb.r rd2.r {4.45 34.8}} [list $vss_x]
-set y 35.4
-track vmid $y {MTa.g MR2a.l MR1a.l MR1b.r MR2b.r MTb.g} {40.5}
-set y 36.0
-track vref $y {MK.l MR1a.r MR1b.l MB4.r} {36.0}
-set y 36.6
-track kick $y {MK.r} {12.4}
-track tail $y {MTa.r MTb.l} {21.0}
-
-spine tail 21.0 18.33 36.87
-spine vref 36.0 18.93 36.27
-spine vmid 40.5 18.33 35.67
-
-# guard ring around the reference, tied to vss on its left side
-guard 4.2 27.9 93.0 40.8
-rect viali 4.365 34.715 4.535 34.885
-
-# Bias and qualifier chains
-# Four 20 um devices in series with their gates on vss. Each junction rises in metal3 to its
-# MIM above. The first device's guard ring carries metal1 along its bottom, tied to its source.
-proc chain {y names} {
-    global device vss_x vstore_x
-    set first [lindex $names 0]
-    set x [dict get $device($first) x]
-    rect metal1 [expr {$x - 10.26}] [expr {$y - 0.9}] [expr {$x - 10.03}] [expr {$y - 0.3}]
-    via via1 vstore [expr {$x - 10.145}] [expr {$y - 0.18}]
-    wire metal2 vstore $vstore_x [expr {$y - 0.33}] [expr {$x - 10.145}] [expr {$y - 0.03}]
-    via via2 vstore $vstore_x [expr {$y - 0.18}]
-    wire metal1 vss $vss_x [expr {$y + 0.235}] [expr {[dict get $device([lindex $names end]) x] + 9.98}] [expr {$y + 0.465}]
-    via {via1 via2} vss $vss_x [expr {$y + 0.35}]
-    set junctions {}
-    foreach left [lrange $names 0 end-1] right [lrange $names 1 end] {
-        set x0 [expr {[dict get $device($left) x] + 10.03}]
-        set x1 [expr {[dict get $device($right) x] - 10.03}]
-        rect metal1 $x0 [expr {$y - 0.39}] $x1 [expr {$y + 0.03}]
-        lappend junctions [expr {($x0 + $x1) / 2.0}]
-    }
-    return $junctions
+# vnat along the bottom, MD's source and MKR to vss on the right
+bridge vnat MN1.r MN2.l
+bridge kick MK.r MKR.l
+foreach {spec y} {MD.r 3.5 MKR.r 8.73} {
+    wire metal1 vss [expr {[lindex [pin $spec] 0] - 0.115}] [expr {$y - 0.13}] $band_vss [expr {$y + 0.13}]
+    via {via1 via2} vss $band_vss $y
 }
+set kick_x 63.2
+via {via1 via2} kick $kick_x 8.73
 
-set junctions [chain $yb {MB1 MB2 MB3 MB4}]
-foreach x $junctions net {bias1 bias2 bias3} {
-    via {via1 via2} $net $x [expr {$yb - 0.18}]
-    spine $net $x [expr {$yb - 0.45}] 42.0
-}
-spine kick 12.4 36.33 42.0
+# guard ring, tied to vss where MD's source wire crosses it
+guard 48.0 1.45 66.6 11.55
+rect viali 66.265 3.415 66.435 3.585
 
-set yq 56.0
-row 16.8 $yq 0 [list [list MQP1 $plvt 0.42 20 viagb 100] [list MQP2 $plvt 0.42 20] \
-    [list MQP3 $plvt 0.42 20] [list MQP4 $plvt 0.42 20]]
-set qual [chain $yq {MQP1 MQP2 MQP3 MQP4}]
-foreach x $qual net {qual1 qual2 qual3} {
-    via {via1 via2} $net $x [expr {$yq - 0.18}]
-    spine $net $x [expr {$yq - 0.45}] 58.2
+# Qualifier
+# MQP1..MQP4 in series from vstore to qb along the bottom, gates joined along the top, and MQN
+# from qb to vss.
+set yq -5.0
+row 52.0 $yq 0 [list [list MQP1 $native 0.42 0.9] [list MQP2 $native 0.42 0.9] [list MQP3 $native 0.42 0.9] \
+    [list MQP4 $native 0.42 0.9] [list MQN $thick 0.7 1 viagr 100]]
+jumper MQP4 r
+lassign [pin MQP1.g] x0 y
+lassign [pin MQP4.g] x1
+wire metal1 qb [expr {$x0 - 0.43}] [expr {$y - 0.115}] [expr {$x1 + 0.43}] [expr {$y + 0.115}]
+foreach {net left right} {qnat1 MQP1.r MQP2.l qnat2 MQP2.r MQP3.l qnat3 MQP3.r MQP4.l qb MQP4.r MQN.l} {
+    bridge $net $left $right
 }
-set x [expr {[dict get $device(MQP4) x] + 10.145}]
-via via1 qb $x [expr {$yq - 0.18}]
-wire metal2 qb 89.0 [expr {$yq - 0.33}] 93.5 [expr {$yq - 0.03}]
-via via2 qb 89.0 [expr {$yq - 0.18}]
-via via2 qb 93.5 [expr {$yq - 0.18}]
-spine qb 89.0 [expr {$yq - 0.45}] 58.2
-spine qb 93.5 19.53 [expr {$yq + 0.09}]
+wire metal1 vss [expr {[lindex [pin MQN.r] 0] - 0.115}] -5.4 $band_vss -5.1
+via {via1 via2} vss $band_vss -5.25
+spine vss $band_vss -5.52 17.57
 
-# MIM capacitors
-# vstore is on every top plate (metal4), gathered by a metal4 bus above each row. The inner
-# node is on the metal3 bottom plate, reached by its spine from below.
-set mim cap_mim_m3_1
-proc mim {name x y size bus} {
-    place $name $::mim $x $y 0 w $size l $size bconnect 0
-    set top [expr {$y + $size / 2.0 - 0.6}]
-    wire metal4 vstore [expr {$x - 3.0}] $top [expr {$x + 1.0}] [expr {$bus + 0.3}]
-}
-mim CK 13.0 47.8 12 54.7
-mim CB1 [lindex $junctions 0] 45.8 8 54.7
-mim CB2 [lindex $junctions 1] 45.8 8 54.7
-mim CB3 [lindex $junctions 2] 45.8 8 54.7
-mim CQI1 [lindex $qual 0] 62.0 8 66.8
-mim CQI2 [lindex $qual 1] 62.0 8 66.8
-mim CQI3 [lindex $qual 2] 62.0 8 66.8
-mim CQ 88.5 60.5 5 66.8
-foreach y {54.7 66.8} right {72.0 89.5} {
-    wire metal4 vstore [expr {$vstore_x - 0.3}] [expr {$y - 0.3}] $right [expr {$y + 0.3}]
-    via via3 vstore $vstore_x $y
-}
+track vstore -5.5 [list [at dummy_right.r -5.5] MQP1.l]
+track vqual -2.0 {MQN.g} {36.7}
+
+# qb to the logic under the NMOS row, and down to CQ
+set x 46.6
+track qb [lindex [pin MQP1.g] 1] {MQP1.g} [list $x]
+spine qb $x -4.94 12.87
+track qb 12.6 {MQIN.g MO2N.g} [list $x]
+
+# vtap to the pair, under the NMOS row
+track vtap 11.6 {} [list $drop(4) 47.5]
+spine vtap 47.5 11.33 12.87
+track vtap 12.6 {MP2a.g MP2b.g} {47.5}
 
 # Divider capacitors
-# CD1..CD8 form a ladder of four columns below the divider, CD(2k-1) in the lower row and CD(2k)
-# above it. Every divider node then has a plate on the upper row, right under its gap or close
-# to it, and the lower row is joined in metal4 across the row gap. The generator's via3 strip is
-# mirrored to the left, so that in each column the upper strip drops onto the lower top plate,
-# and each upper top plate drops onto the lower strip of the next column. These two links cross
-# the 1.6 um row gap at two heights, kept 0.4 um apart and from the plates (wide metal4 spacing).
+# CD1..CD7 form a ladder of four columns below the divider, CD(2k-1) in the lower row and CD(2k)
+# above it, with the upper place of the last column left empty. Every divider node then has a
+# plate on the upper row, and the lower row is joined in metal4 across the row gap. The
+# generator's via3 strip is mirrored to the left, so that in each column the upper strip drops
+# onto the lower top plate, and each upper top plate drops onto the lower strip of the next
+# column. These two links cross the 1.6 um row gap at two heights, kept 0.4 um apart and from
+# the plates (wide metal4 spacing).
+set mim cap_mim_m3_1
 set cap_left 1.9
 set cap_pitch 25.06
 set cap_upper -29.4
@@ -460,6 +414,15 @@ set cap_lower -53.0
 set cap_top [expr {$cap_upper + 11.0}]
 set row_top [expr {$cap_upper - 11.0}]
 set row_bottom [expr {$cap_lower + 11.0}]
+
+# n-tap with metal1 on top, for the wells under the capacitors
+proc ntap {x y} {
+    rect nsubdiff [expr {$x - 0.6}] [expr {$y - 0.5}] [expr {$x + 0.6}] [expr {$y + 0.5}]
+    rect nsc [expr {$x - 0.45}] [expr {$y - 0.15}] [expr {$x + 0.45}] [expr {$y + 0.15}]
+    rect locali [expr {$x - 0.55}] [expr {$y - 0.2}] [expr {$x + 0.55}] [expr {$y + 0.2}]
+    rect viali [expr {$x - 0.3}] [expr {$y - 0.15}] [expr {$x - 0.1}] [expr {$y + 0.15}]
+    wire metal1 vstore [expr {$x - 0.5}] [expr {$y - 0.2}] [expr {$x + 0.5}] [expr {$y + 0.2}]
+}
 
 proc column {index} {
     return [expr {$::cap_left + $index * $::cap_pitch}]
@@ -470,13 +433,13 @@ for {set index 0} {$index < 4} {incr index} {
     set x [expr {$left + 11.93}]
     set below [expr {2 * $index + 1}]
     place CD$below $mim $x $cap_lower sideways w 22 l 22 bconnect 0
-    place CD[expr {$below + 1}] $mim $x $cap_upper sideways w 22 l 22 bconnect 0
-
-    set net [lindex $gaps $below]
-    wire metal4 $net [expr {$left + 0.02}] [expr {$row_bottom + 0.905}] [expr {$left + 0.5}] [expr {$row_top - 0.04}]
-    wire metal4 $net [expr {$left + 0.02}] [expr {$row_bottom + 0.905}] [expr {$left + 2.5}] [expr {$row_bottom + 1.205}]
-    wire metal4 $net [expr {$left + 2.0}] [expr {$row_bottom - 0.4}] [expr {$left + 2.5}] [expr {$row_bottom + 1.205}]
-
+    if {$index < 3} {
+        place CD[expr {$below + 1}] $mim $x $cap_upper sideways w 22 l 22 bconnect 0
+        set net [lindex $gaps $below]
+        wire metal4 $net [expr {$left + 0.02}] [expr {$row_bottom + 0.905}] [expr {$left + 0.5}] [expr {$row_top - 0.04}]
+        wire metal4 $net [expr {$left + 0.02}] [expr {$row_bottom + 0.905}] [expr {$left + 2.5}] [expr {$row_bottom + 1.205}]
+        wire metal4 $net [expr {$left + 2.0}] [expr {$row_bottom - 0.4}] [expr {$left + 2.5}] [expr {$row_bottom + 1.205}]
+    }
     if {$index > 0} {
         set net [lindex $gaps [expr {$below - 1}]]
         wire metal4 $net [expr {$left - 2.2}] [expr {$row_bottom + 0.205}] [expr {$left - 1.7}] [expr {$row_top + 0.3}]
@@ -511,48 +474,66 @@ proc tap {net plate x0 y0 {x1 {}} {y1 {}}} {
     }
 }
 
-foreach index {1 2 3 4 5 6} {
-    set drop($index) [expr {$divider_x + $index * $pitch + 2.8}]
-    via via2 [lindex $gaps $index] $drop($index) -4
+# The nodes that jog right cross each other's paths as a staircase: the further right a node
+# leaves the divider, the higher it turns.
+tap div1 bottom $drop(1) $bar
+tap div2 top $drop(2) $bar
+tap div3 bottom $drop(3) $bar [expr {[column 1] + 0.74}] -15.6
+tap vtap top $drop(4) $bar [expr {[column 1] + 4.34}] -14.8
+tap div5 bottom $drop(5) $bar [expr {[column 2] + 0.3}] -14.0
+tap vqual top $drop(6) $bar [expr {[column 2] + 4.0}] -13.2
+spine vtap $drop(4) $bar 11.87
+spine vqual $drop(6) $bar 21.77
+via via2 vqual $drop(6) -2.0
+
+# CQ and CK in the band, below the qualifier and right of it
+# Their strips stay on the right, and vstore reaches their top plates in metal4 from below,
+# on its way to CD7's top plate. An n-well on vstore under both takes their bottom plates'
+# capacitance off vss, since it would hold qb down and shrink the kick.
+set cq_x 53.8
+set ck_x 76.3
+place CQ $mim $cq_x -9.1 0 w 5 l 5 bconnect 0
+place CK $mim $ck_x -7.2 0 w 10 l 10 bconnect 0
+rect nwell 50.0 -14.0 83.0 -7.9
+rect nwell 69.7 -14.0 83.0 -1.4
+set y -13.2
+ntap 64.0 $y
+via {via1 via2 via3} vstore 64.0 $y
+
+# qb onto CQ's bottom plate, kick onto CK's
+set x 51.0
+via via2 qb $x [lindex [pin MQP1.g] 1]
+spine qb $x [expr {[lindex [pin MQP1.g] 1] - 0.27}] -6.5
+track kick -0.5 {} [list $kick_x $ck_x]
+spine kick $kick_x -0.77 8.73
+spine kick $ck_x -2.1 -0.23
+
+# vstore in metal4 from the qualifier's track, under CQ and CK, down to CD7
+set vstore_drop [expr {[column 3] + 12.9}]
+set x 48.0
+via {via2 via3} vstore $x -5.5
+foreach {x0 y0 x1 y1} [list $x -5.5 $x $y $x $y $vstore_drop $y $cq_x $y $cq_x -10.0 $ck_x $y $ck_x -10.0 \
+        $vstore_drop $y $vstore_drop [expr {$row_bottom - 0.4}]] {
+    wire metal4 vstore [expr {min($x0, $x1) - 0.25}] [expr {min($y0, $y1) - 0.25}] [expr {max($x0, $x1) + 0.25}] [expr {max($y0, $y1) + 0.25}]
 }
-tap div1 bottom $drop(1) -4
-tap div2 top $drop(2) -4
-tap div3 bottom $drop(3) -4
-tap vqual top $drop(4) -4
-tap vtap bottom $drop(5) -4 [expr {[column 2] + 0.3}] -16.6
-tap div6 top $drop(6) -4 [expr {[column 2] + 2.3}] -15.8
 
-# div7 and vstore come off MH's tracks, which already run out this far
-set x [lindex [pin MH.r] 0]
-via via2 div7 $x -13.1
-tap div7 bottom $x -13.1 [expr {[column 3] + 3.2}] -13.1
-set x [lindex [pin MH.t] 0]
-via via2 vstore $x -12.5
-tap vstore top $x -12.5 [expr {[column 3] + 2.3}] -14.2
-
-# n-well under the ladder, tapped to vstore on its way to CD8
+# n-well under the ladder, tapped to vstore
 # Every bottom plate has about 10 fF to whatever lies beneath it. Over bare substrate this adds
-# to each divider node's shunt to vss, and at ss_cold the rising threshold came out at 1.58 V
-# (1.47 V with the well) and pg dropped with the store held at 1.2 V. Over the well, the plates
-# load vstore instead.
-# The tap rises left of MH's slot onto the vstore track, clear of a longer MH's gate contact.
+# to each divider node's shunt to vss, which raised the first cut's rising threshold at ss_cold
+# by about 0.1 V. Over the well, the plates load vstore instead.
 rect nwell [expr {$cap_left - 0.4}] [expr {$cap_lower - 11.6}] [expr {[column 3] + 24.26}] [expr {$cap_top + 0.9}]
-set x 61.5
+set x $vstore_drop
 set y [expr {$cap_top + 0.2}]
-rect nsubdiff [expr {$x - 0.6}] [expr {$y - 0.5}] [expr {$x + 0.6}] [expr {$y + 0.5}]
-rect nsc [expr {$x - 0.45}] [expr {$y - 0.15}] [expr {$x + 0.45}] [expr {$y + 0.15}]
-rect locali [expr {$x - 0.55}] [expr {$y - 0.2}] [expr {$x + 0.55}] [expr {$y + 0.2}]
-rect viali [expr {$x - 0.3}] [expr {$y - 0.15}] [expr {$x - 0.1}] [expr {$y + 0.15}]
-wire metal1 vstore [expr {$x - 0.5}] [expr {$y - 0.2}] [expr {$x + 0.5}] [expr {$y + 0.2}]
-wire metal1 vstore [expr {$x - 0.15}] $y [expr {$x + 0.15}] -12.5
-via via1 vstore $x -12.5
+ntap $x $y
+wire metal1 vstore [expr {$x - 0.15}] $y [expr {$x + 0.15}] -15.5
+via {via1 via2 via3} vstore $x -15.5
 
 # vss spine down to CD1
 spine vss $vss_x [expr {$cap_lower - 1.0}] -4.5 0.8
 wire metal3 vss [expr {$vss_x - 0.4}] [expr {$cap_lower - 1.0}] [expr {$cap_left + 0.3}] [expr {$cap_lower + 1.0}]
 
 # ports
-set pins [list vstore metal3 $vstore_x 10.0 pg metal3 80.0 20.7 vss metal3 $vss_x 10.0]
+set pins [list vstore metal3 $vstore_x 10.0 pg metal2 30.0 16.7 vss metal3 $vss_x 10.0]
 set number 1
 foreach {name layer x y} $pins {
     box values [um $x] [um $y] [um $x] [um $y]

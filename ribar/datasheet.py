@@ -453,9 +453,10 @@ def document(specs, corners, values, values_run, points, sweep_run, records, rec
         "The rectifier as drawn in Magic, both stages mirrored about the differential axis with each stage's "
         "NMOS in its own isolated p-well.", "",
         f"![Detector layout]({pictures['detector']})", "",
-        "The detector as drawn in Magic: the comparator pair and load mirror interdigitated between dummies, "
-        "the reference row in common centroid inside a p-tap guard ring, and the divider in one row of "
-        "separate n-wells with a MIM across each element, the MIMs over an n-well tied to the store. These "
+        "The detector as drawn in Magic: the comparator pair and load mirror in common-centroid rows between "
+        "dummies with the Schmitt trigger's inputs between their halves, the native reference and its diode "
+        "in a p-tap guard ring under the pair, and the divider in one row of separate n-wells with a MIM "
+        "across each element, the MIMs over an n-well tied to the store. These "
         "are the layouts that are extracted for the benches above. The pictures are rendered from the GDS of "
         "`make layout` by "
         f"`doc/layout_png.py`, at commits {layout_run['layout']} (rectifier) and {layout_run['detector']} "

@@ -119,9 +119,10 @@ with the extracted rectifier and detector and the other blocks as schematics at 
 While designing, one bench at one corner runs with `make sim BENCH=pce CORNER=ss_cold`.
 
 The rectifier is drawn in Magic (both stages, mirrored about the differential axis, each stage's
-NMOS in its own isolated p-well), and so is the detector (the comparator pair and load mirror
-interdigitated between dummies, the reference row in common centroid inside a p-tap guard ring,
-the divider in one row of separate n-wells with a MIM across each element). Every bench that
+NMOS in its own isolated p-well), and so is the detector (the comparator pair and load mirror in
+common-centroid rows between dummies with the Schmitt trigger's inputs between their halves, the
+native reference and its diode in a p-tap guard ring under the pair, the divider in one row of
+separate n-wells with a MIM across each element). Every bench that
 simulates them uses their extracted netlists. The pictures below are made by `doc/layout_png.py`
 from the built GDS.
 

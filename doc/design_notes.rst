@@ -633,6 +633,34 @@ The drive nodes carry twice the wiring budget
    not below the schematic's (67.31%), since the match absorbs it, so this stays listed rather
    than redrawn.
 
+The detector's comp wiring sets most of its extra release delay
+   comp is driven by the starved pair and mirror, so its wiring adds straight to the release. In
+   the cell of commit d71b14a it carries 7.3 fF of wiring, although the Schmitt trigger's inputs
+   and MQR sit between the halves of MP2 and ML2 (a first draw with the Schmitt trigger beside the
+   pair needed about twice the length). The extracted release is 0.510, 0.521 and 0.313 us at tt,
+   ss_cold and ff_hot, against 0.350, 0.406 and 0.224 us on the schematic (``signoff run
+   signoff/detector.toml``). With only comp's wiring capacitors deleted from that extracted netlist
+   the bench gives 0.414 us at tt and 0.393 us at ss_cold, so each femtofarad on comp costs 13 to
+   18 ns. The release stays above 0.5 us at tt and ss_cold.
+
+The divider's wells move the ss_cold threshold
+   Each divider element's n-well sits on its upper node and puts 10 to 18 fF from it to vss,
+   against about 8 fF to vstore from the bottom plates over the ladder's well. At ss_cold the
+   divider carries so little current that even the 0.5 mV/us ramp divides off the static ratio:
+   the extracted rising threshold is 1.086 V against 1.057 V on the schematic, and 1.058 V with the
+   divider nodes' wiring capacitors deleted (same run, edited netlist), with 215 mV of hysteresis
+   against 176 mV. It stays inside the design target. A node is balanced when its capacitance to
+   vss and to vstore are in the ratio of its voltages to vstore and to vss, but 28 fF added from
+   vtap to vstore alone, which brings the rising threshold back to 1.055 V, moved the ss_cold
+   release from 0.521 to 0.580 us, so nothing was added.
+
+Natives cannot share a guard ring strip side by side
+   Two nfet_03v3_nvt abutted left and right leave slivers of the native implant 0.01 um wide and
+   0.04 um apart (hvntm.2), and a thick-oxide NMOS 0.47 um from a native breaks the 5 V tap
+   spacing (diff/tap.3). Fix: the script's rows set natives and thick-oxide devices 0.8 um apart.
+   A via2 pad 0.93 um above a MIM also breaks capm.11 even where its spine lands on the same bottom
+   plate, so the kick and qb landings come down from 1.3 um or more.
+
 Model
 -----
 

@@ -656,8 +656,8 @@ The divider's wells move the ss_cold threshold
 
 Natives cannot share a guard ring strip side by side
    Two nfet_03v3_nvt abutted left and right leave slivers of the native implant 0.01 um wide and
-   0.04 um apart (hvntm.2), and a thick-oxide NMOS 0.47 um from a native breaks the 5 V tap
-   spacing (diff/tap.3). Fix: the script's rows set natives and thick-oxide devices 0.8 um apart.
+   0.04 um apart (hvntm.2), and a thick-oxide NMOS 0.47 um from a native breaks the spacing of
+   medium-voltage diffusion to tap (diff/tap.3). Fix: the script's rows set natives and thick-oxide devices 0.8 um apart.
    A via2 pad 0.93 um above a MIM also breaks capm.11 even where its spine lands on the same bottom
    plate, so the kick and qb landings come down from 1.3 um or more.
 

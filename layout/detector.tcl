@@ -77,6 +77,7 @@ proc place {name model x y flip args} {
     select clear
 }
 
+# v for the natives and the thick-oxide NMOS, whose rings are wider
 proc kind {model} {
     if {[string match *03v3_nvt $model] || [string match *g5v0d10v5 $model]} {
         return v

@@ -162,9 +162,9 @@ finding now, and whether that check passes today.
      - Well capacitance of the divider lifts the threshold on fast edges after layout.
      - high
      - Capacitors across the divider, much larger than its well and wire load.
-     - A 22 x 22 um MIM across each divider element of the drawn detector, whose own n-wells put
-       about 11 fF on each node. The 1 V/us ramp row ``pg_first_rise_fast_ramp`` and the
-       cold-start first-rise rows, on the extracted detector.
+     - A 22 x 22 um MIM across each divider element of the drawn detector, whose own n-wells and
+       wires put 10 to 18 fF from each node to vss (design notes, Layout). The 1 V/us ramp row
+       ``pg_first_rise_fast_ramp`` and the cold-start first-rise rows, on the extracted detector.
    * - R14
      - One switched element of N gives exactly 1/N of hysteresis, which must fit both ends of the
        rising spread.

@@ -354,13 +354,9 @@ track vref 12.0 [list MN2.g MK.l MP1a.g MP1b.g [list [expr {$x - 3.5}] $y]]
 # vstore across the divider
 track vstore 8 [list [at dummy_right.l 8] MN1.l] [list $vstore_x]
 
-# vnat along the bottom, MD's source and MKR to vss on the right
+# vnat and kick across the rings
 bridge vnat MN1.r MN2.l
 bridge kick MK.r MKR.l
-foreach {spec y} {MD.r 3.5 MKR.r 8.73} {
-    wire metal1 vss [expr {[lindex [pin $spec] 0] - 0.115}] [expr {$y - 0.13}] $band_vss [expr {$y + 0.13}]
-    via {via1 via2} vss $band_vss $y
-}
 set kick_x 63.2
 via {via1 via2} kick $kick_x 8.73
 
@@ -381,14 +377,18 @@ wire metal1 qb [expr {$x0 - 0.43}] [expr {$y - 0.115}] [expr {$x1 + 0.43}] [expr
 foreach {net left right} {qnat1 MQP1.r MQP2.l qnat2 MQP2.r MQP3.l qnat3 MQP3.r MQP4.l qb MQP4.r MQN.l} {
     bridge $net $left $right
 }
-wire metal1 vss [expr {[lindex [pin MQN.r] 0] - 0.115}] -5.4 $band_vss -5.1
-via {via1 via2} vss $band_vss -5.25
+
+# MD's, MKR's and MQN's sources to vss on the right
+foreach {spec y} {MD.r 3.5 MKR.r 8.73 MQN.r -5.25} {
+    wire metal1 vss [expr {[lindex [pin $spec] 0] - 0.115}] [expr {$y - 0.13}] $band_vss [expr {$y + 0.13}]
+    via {via1 via2} vss $band_vss $y
+}
 spine vss $band_vss -5.52 17.57
 
 track vstore -5.5 [list [at dummy_right.r -5.5] MQP1.l]
 track vqual -2.0 {MQN.g} {36.7}
 
-# qb to the logic under the NMOS row, and down to CQ
+# qb to the logic, under the NMOS row
 set x 46.6
 track qb [lindex [pin MQP1.g] 1] {MQP1.g} [list $x]
 spine qb $x -4.94 12.87

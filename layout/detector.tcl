@@ -248,8 +248,8 @@ row 24.7 $yn 1 [list \
     [list MQIN $nlvt 0.42 0.5 viagl 100] [list MI2N $nlvt 0.42 0.5] [list MO2N $nlvt 1.5 0.5] \
     [list MO1N $nlvt 1.5 0.5] [list MI1N $nlvt 0.42 0.5] [list MSNF $nlvt 0.42 2]]
 row 45.0 $yn 1 [list \
-    [list nd1 $nlvt 1 3] [list MP1a $nlvt 1 3] [list MP2a $nlvt 1 3] [list MSN2 $nlvt 1 0.5] \
-    [list MSN1 $nlvt 1 0.5] [list MP2b $nlvt 1 3] [list MP1b $nlvt 1 3] [list nd2 $nlvt 1 3] [list MT $nlvt 0.42 8]]
+    [list nd1 $nlvt 1 3] [list MP1a $nlvt 1 3] [list MP2a $nlvt 1 3] [list MSN2 $nlvt 0.42 0.5] \
+    [list MSN1 $nlvt 0.42 0.5] [list MP2b $nlvt 1 3] [list MP1b $nlvt 1 3] [list nd2 $nlvt 1 3] [list MT $nlvt 0.42 8]]
 dummy nd1
 dummy nd2
 

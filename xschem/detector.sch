@@ -125,18 +125,37 @@ C {lab_pin.sym} 1020 30 0 1 {name=l67 lab=vqual}
 C {lab_pin.sym} 1020 0 0 1 {name=l68 lab=vstore}
 T {comparator} 1200 -160 0 0 0.4 0.4 {}
 T {MT takes its gate from vref, so the tail does not fall with
-the store: 0.42/8 gives 115 nA at tt. The pair is lvt so that
+the store: 0.42/6 gives 150 nA at tt. The pair is lvt so that
 the tail keeps its headroom below a 0.6 V input at cold
 corners, and 6 um2 keeps the sigma at the store near 12 mV.
 A 2/2 pair released faster but, in a third of the samples at
-sf, 0 C, not before the store was gone. The 2/4 mirror has headroom at the
-sf falling threshold, where an 1/8 mirror starved the pair.
+sf, 0 C, not before the store was gone. The 4/4 mirror keeps
+its headroom at the sf falling threshold with the boosted
+tail, where an 1/8 mirror starved the pair.
 MQR holds comp high (not good) until the qualifier lets go.} 1200 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 300 0 0 {name=MT L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 300 0 0 {name=MT L=6 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 270 0 1 {name=l69 lab=tail}
 C {lab_pin.sym} 1280 300 0 0 {name=l70 lab=vref}
 C {lab_pin.sym} 1320 330 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1320 300 0 1 {name=l72 lab=vss}
+T {Tail boost on falls: a falling store pulls sboost below vss
+through CB (14 x 14 um, about 0.4 pF), so MT2 adds about
+80 nA to the tail at 0.2 V/us and nothing on slow ramps.
+MBD returns sboost on rises. It takes about 0.1 us off the
+release at fs, 0 C.} 1200 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 300 0 0 {name=MT2 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1520 270 0 1 {name=l179 lab=tail}
+C {lab_pin.sym} 1480 300 0 0 {name=l180 lab=vref}
+C {lab_pin.sym} 1520 330 0 1 {name=l181 lab=sboost}
+C {lab_pin.sym} 1520 300 0 1 {name=l182 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 300 0 0 {name=CB model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1620 270 0 1 {name=l183 lab=vstore}
+C {lab_pin.sym} 1620 330 0 1 {name=l184 lab=sboost}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 400 0 0 {name=MBD L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1520 370 0 1 {name=l185 lab=sboost}
+C {lab_pin.sym} 1480 400 0 0 {name=l186 lab=sboost}
+C {lab_pin.sym} 1520 430 0 1 {name=l187 lab=vss}
+C {lab_pin.sym} 1520 400 0 1 {name=l188 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 200 0 0 {name=MP1 L=3 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 1 {name=l73 lab=mirror}
 C {lab_pin.sym} 1180 200 0 0 {name=l74 lab=vref}
@@ -147,12 +166,12 @@ C {lab_pin.sym} 1420 170 0 1 {name=l77 lab=comp}
 C {lab_pin.sym} 1380 200 0 0 {name=l78 lab=vtap}
 C {lab_pin.sym} 1420 230 0 1 {name=l79 lab=tail}
 C {lab_pin.sym} 1420 200 0 1 {name=l80 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 100 0 0 {name=ML1 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 100 0 0 {name=ML1 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 70 0 1 {name=l81 lab=vstore}
 C {lab_pin.sym} 1180 100 0 0 {name=l82 lab=mirror}
 C {lab_pin.sym} 1220 130 0 1 {name=l83 lab=mirror}
 C {lab_pin.sym} 1220 100 0 1 {name=l84 lab=vstore}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 100 0 0 {name=ML2 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 100 0 0 {name=ML2 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 70 0 1 {name=l85 lab=vstore}
 C {lab_pin.sym} 1380 100 0 0 {name=l86 lab=mirror}
 C {lab_pin.sym} 1420 130 0 1 {name=l87 lab=comp}

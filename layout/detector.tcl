@@ -242,19 +242,22 @@ foreach index {1 2 3 4 5 6} {
 # The pair is MP1 MP2 MP2 MP1 (W = 1 fingers) between dummies, right above the reference, with
 # the Schmitt trigger's input devices between the two halves of MP2, so that comp stays a few
 # micrometres long. This row is upside down: its strips end in the channel above, its gates
-# face the vref and vtap tracks below.
+# face the vref and vtap tracks below. The tail boost's MT2 and MBD follow MT at the right end.
 set yn 14.5
 row 24.7 $yn 1 [list \
     [list MQIN $nlvt 0.42 0.5 viagl 100] [list MI2N $nlvt 0.42 0.5] [list MO2N $nlvt 1.5 0.5] \
     [list MO1N $nlvt 1.5 0.5] [list MI1N $nlvt 0.42 0.5] [list MSNF $nlvt 0.42 2]]
 row 45.0 $yn 1 [list \
-    [list nd1 $nlvt 1 3] [list MP1a $nlvt 1 3] [list MP2a $nlvt 1 3] [list MSN2 $nlvt 0.42 0.5] \
-    [list MSN1 $nlvt 0.42 0.5] [list MP2b $nlvt 1 3] [list MP1b $nlvt 1 3] [list nd2 $nlvt 1 3] [list MT $nlvt 0.42 8]]
+    [list nd1 $nlvt 1 3] [list MP1a $nlvt 1 3] [list MP2a $nlvt 1 3 viasrc +10] \
+    [list MSN2 $nlvt 0.42 0.5] [list MSN1 $nlvt 0.42 0.5] [list MP2b $nlvt 1 3 viadrn +10] \
+    [list MP1b $nlvt 1 3] [list nd2 $nlvt 1 3] [list MT $nlvt 0.42 6] [list MT2 $nlvt 0.42 2] \
+    [list MBD $nlvt 0.42 0.5]]
 dummy nd1
 dummy nd2
+jumper MBD l
 
 # Comparator and logic, PMOS row
-# The load mirror is ML1 ML2 ML2 ML1 (W = 1 fingers) between dummies, above the pair, with the
+# The load mirror is ML1 ML2 ML2 ML1 (W = 2 fingers) between dummies, above the pair, with the
 # Schmitt trigger's PMOS inputs and MQR between the halves of ML2. All share one n-well on
 # vstore with the logic, whose devices sit right above their NMOS partners. MH sits alone at
 # the left end: its slot is clear for L = 20 um, and every wire of it follows its pins.
@@ -262,9 +265,10 @@ set yp 23.7
 mos MH $plvt 12.5 $yp 0 w 0.42 l 0.5 viagl 100
 row 24.7 $yp 0 [list \
     [list MQIP $plvt 0.42 0.5 viagl 100] [list MI2P $plvt 0.42 0.5] [list MO2P $pstd 0.42 0.5] \
-    [list MO1P $pstd 0.42 0.5] [list MI1P $plvt 0.42 0.5] [list MSPF $plvt 0.42 2] [list pd1 $plvt 1 4] \
-    [list ML1a $plvt 1 4] [list ML2a $plvt 1 4] [list MSP2 $plvt 0.42 0.5] [list MSP1 $plvt 0.42 0.5] \
-    [list MQR $pstd 0.42 0.5] [list ML2b $plvt 1 4] [list ML1b $plvt 1 4] [list pd2 $plvt 1 4]]
+    [list MO1P $pstd 0.42 0.5] [list MI1P $plvt 0.42 0.5] [list MSPF $plvt 0.42 2] [list pd1 $plvt 2 4] \
+    [list ML1a $plvt 2 4] [list ML2a $plvt 2 4 viasrc +10] [list MSP2 $plvt 0.42 0.5] \
+    [list MSP1 $plvt 0.42 0.5] [list MQR $pstd 0.42 0.5] [list ML2b $plvt 2 4 viadrn +10] \
+    [list ML1b $plvt 2 4] [list pd2 $plvt 2 4]]
 dummy pd1
 dummy pd2
 jumper ML1a r
@@ -280,6 +284,13 @@ proc riser {net from to} {
     lassign [pin $from] x y0
     set y1 [expr {[string is double $to] ? $to : [lindex [pin $to] 1]}]
     wire metal1 $net [expr {$x - 0.115}] $y0 [expr {$x + 0.115}] $y1
+}
+
+# A stub onto a strip whose metal1 covers only its wiring end (a via coverage of +10)
+proc onto {net spec} {
+    lassign [pin $spec] x y
+    set centre [dict get $::device([lindex [split $spec .] 0]) y]
+    riser $net $spec [expr {$y + ($centre > $y ? 0.25 : -0.25)}]
 }
 
 # A metal1 bar across the ring between the strip ends of two neighbours
@@ -299,18 +310,24 @@ bridge vss MO2N.r MO1N.l
 bridge nor MO2P.r MO1P.l
 bridge schn MSN2.r MSN1.l
 bridge schp MSP2.r MSP1.l
+bridge sboost MT2.r MBD.l
 
 # channel, NMOS side
-# comp runs on the tracks next to the rows, with no other track beside it
+# comp runs on the tracks next to the rows, with no other track beside it. Its strips in MP2 and
+# ML2 carry metal1 only at their channel ends, which takes about 0.4 fF off it.
+foreach spec {MP2a.r MP2b.l ML2a.r ML2b.l} {
+    onto comp $spec
+}
 track comp 16.1 {MP2a.r MSN2.g MSN1.g MP2b.l} {58.3}
 track bad 16.1 [list [at MO1N.g 16.1] [at MI1N.l 16.1]]
 track pg 16.7 [list [at MI2N.g 16.7] [at MO2N.l 16.7] MO1N.r]
 track vstore 16.7 {MSNF.l} {34.0}
-track vss 17.3 {MQIN.t MQIN.l MI2N.l MO2N.r MI1N.r nd1.l MSN1.r nd2.r MT.r} [list $vss_x 35.6 $band_vss]
+track vss 17.3 {MQIN.t MQIN.l MI2N.l MO2N.r MI1N.r nd1.l MSN1.r nd2.r MT.r MBD.r} \
+    [list $vss_x 35.6 $band_vss]
 track schn 17.9 {MSNF.r MSN2.r}
 track sch 18.5 [list [at MI1N.g 18.5] [at MSNF.g 18.5] MSN2.l [at MSP2.l 18.5]]
 riser sch MSP2.l 18.5
-track tail 19.1 {MP1a.l MP2a.l MP2b.r MP1b.r MT.l}
+track tail 19.1 {MP1a.l MP2a.l MP2b.r MP1b.r MT.l MT2.l}
 track mirror 19.7 [list MP1a.r MP1b.l [at ML1a.r 19.7]]
 riser mirror ML1a.r 19.7
 
@@ -337,9 +354,12 @@ riser qgood MQIP.r $y
 # Reference
 # MN1 and MN2 beside the diode MD, gates joined along the top, with the kick devices MK and MKR,
 # all inside one p-tap guard ring right under the pair. vref runs on one track between the ring
-# and the pair, and MT takes it at the near end of its long gate contact.
+# and the pair, and MT takes it at the near end of its long gate contact, which MT2's gate
+# continues in metal1. The vref strips of MN2 and MD carry metal1 only at their gate ends, where
+# the jumpers meet them, which takes about 0.7 fF off vref.
 set yr 6.5
-row 50.5 $yr 0 [list [list MN1 $native 6 0.9] [list MN2 $native 6 0.9] [list MD $thick 6 0.5]]
+row 50.5 $yr 0 [list [list MN1 $native 6 0.9] [list MN2 $native 6 0.9 viasrc -10] \
+    [list MD $thick 6 0.5 viadrn -10]]
 row 62.0 [expr {$yr + 2.0}] 1 [list [list MK $nlvt 0.42 0.5] [list MKR $nstd 0.42 0.5 viagr 100]]
 jumper MN2 r
 jumper MD l
@@ -349,7 +369,9 @@ lassign [pin MN1.g] x0 y
 lassign [pin MD.g] x1
 wire metal1 vref [expr {$x0 - 0.43}] [expr {$y - 0.115}] [expr {$x1 + 0.23}] [expr {$y + 0.115}]
 lassign [pin MT.g] x y
-track vref 12.0 [list MN2.g MK.l MP1a.g MP1b.g [list [expr {$x - 3.5}] $y]]
+track vref 12.0 [list MN2.g MK.l MP1a.g MP1b.g [list [expr {$x - 2.5}] $y]]
+lassign [pin MT2.g] x1
+wire metal1 vref $x [expr {$y - 0.115}] $x1 [expr {$y + 0.115}]
 
 # vstore across the divider
 track vstore 8 [list [at dummy_right.l 8] MN1.l] [list $vstore_x]
@@ -517,6 +539,18 @@ foreach {x0 y0 x1 y1} [list $x -5.5 $x $y $x $y $vstore_drop $y $cq_x $y $cq_x -
         $vstore_drop $y $vstore_drop [expr {$row_bottom - 0.4}]] {
     wire metal4 vstore [expr {min($x0, $x1) - 0.25}] [expr {min($y0, $y1) - 0.25}] [expr {max($x0, $x1) + 0.25}] [expr {max($y0, $y1) + 0.25}]
 }
+
+# CB right of CK, over the same well
+# Its top plate sits on the vstore drop, and its bottom plate lies straight under MBD, whose gate
+# takes sboost down to it, so that sboost stays a few micrometres long.
+set cb_x 92.8
+set cb_y 2.0
+place CB $mim $cb_x $cb_y 0 w 14 l 14 bconnect 0
+rect nwell 83.0 -14.0 [expr {$cb_x + 8.5}] [expr {$cb_y + 7.8}]
+wire metal4 vstore [expr {$vstore_drop - 0.25}] $y [expr {$vstore_drop + 0.25}] [expr {$cb_y - 6.7}]
+set x [lindex [pin MBD.g] 0]
+track sboost 12.0 {MBD.g} [list $x]
+spine sboost $x [expr {$cb_y + 7.1}] 12.27
 
 # n-well under the ladder, tapped to vstore
 # Every bottom plate has about 10 fF to whatever lies beneath it. Over bare substrate this adds

@@ -641,7 +641,18 @@ The detector's comp wiring sets most of its extra release delay
    ss_cold and ff_hot, against 0.350, 0.406 and 0.224 us on the schematic (``signoff run
    signoff/detector.toml``). With only comp's wiring capacitors deleted from that extracted netlist
    the bench gives 0.414 us at tt and 0.393 us at ss_cold, so each femtofarad on comp costs 13 to
-   18 ns. The release stays above 0.5 us at tt and ss_cold.
+   18 ns. That cell released above 0.5 us at tt and ss_cold, and the cell of commit c0c7def at
+   fs_cold, sf_hot and ss_hot (0.648, 0.576 and 0.541 us).
+
+   The tail boost of commit 5bcdf45 (CB, MT2 and MBD) wins the margin back, but its 4/4 mirror
+   is drawn in W = 2 fingers, whose longer strips added 0.37 fF to comp. Fix: the comp strips of
+   MP2 and ML2 carry metal1 only at their channel ends, and the vref strips of MN2 and MD only at
+   their gate ends (the generators' via coverage). In the cell of commit 8a37f71 comp carries
+   7.08 fF and vref 14.77 fF of wiring, against 7.10 and 15.07 fF at c0c7def, and the extracted
+   release is 0.398 us at tt, 0.311 us at ss_cold, 0.249 us at ff_hot, 0.480 us at fs_cold,
+   0.476 us at sf_hot, 0.439 us at ss_hot and 0.27 to 0.33 us at the other three corners
+   (``signoff sim signoff/ribar.toml detector --corner C --samples 0`` and the same with
+   signoff/detector_crossings.toml).
 
 The divider's wells move the ss_cold threshold
    Each divider element's n-well sits on its upper node and puts 10 to 18 fF from it to vss,

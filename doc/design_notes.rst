@@ -473,7 +473,7 @@ The detector rebuilt on a native reference
    vref fixed it. With an nfet_01v8 input pair the tail node sat at 0.04 V at fs, 0 C (the
    pair's gates are only 0.59 V high), so the pair is lvt, and an lvt pair with the first cut's
    1/8 mirror starved the mirror at the sf falling threshold (0.66 V, 364 mV of hysteresis at
-   sf, 0 C), so the mirror is 2/4.
+   sf, 0 C), so the mirror was made 2/4, and 4/4 once the tail boost below came in.
 
    A 0.25 V store at fs, 70 C let lvt PMOS in the output stage leak pg up to 0.23 V on the fast
    ramp, above the 0.15 V row. The NOR with qb uses standard-threshold PMOS, and pg's two
@@ -483,11 +483,12 @@ The detector rebuilt on a native reference
    device let go at 0.90 V, 0.14 V below the 1.04 V trip, which mismatch would eat. At 0.7/1 it
    lets go at 0.87 V there (margin 169 mV) and at 0.65 to 0.81 V elsewhere.
 
-   Idle current at 1.2 V is 210 nA at tt (reference 73, tail 115, qualifier 11, divider 9),
-   against the architecture's 200 nA budget and the specification's 300 nA. An 0.42/10 tail gave
-   188 nA but a 0.49 us release at fs, 0 C, so the release margin was kept. At sf, 70 C the
-   natives draw about 0.5 uA and the detector 1.33 uA, which the idle row does not judge but
-   every cold start at that corner pays.
+   Idle current at 1.2 V is 243 nA at tt (reference 73, tail about 150, qualifier 11, divider
+   9; extracted, ``signoff sim signoff/ribar.toml detector --corner tt`` at commit 4e63e8d),
+   over the architecture's 200 nA budget and inside the specification's 300 nA. The tail took
+   the difference for the release (next entry). At sf, 70 C the natives draw about 0.5 uA and
+   the detector 1.38 uA, which the idle row does not judge but every cold start at that corner
+   pays.
 
 The reference lags a fast rise at fs, 0 C
    The natives give 2.7 nA at fs, 0 C, and the comparator's input, the tail device and the
@@ -513,6 +514,31 @@ The reference lags a fast rise at fs, 0 C
    (``reference_lag_on_ramp``, pending list), but pg still first rises at 1.31 V on that ramp,
    inside the window, because the reference is low while the store is still rising fast and the
    qualifier holds pg until 1.18 V.
+
+The drawn comparator released late at four corners
+   pg releases when the comparator's output node comp, driven by the difference of two starved
+   currents, has risen to the Schmitt trigger's upper trip. The tap falls through the reference
+   at only 0.13 V/us on the 0.2 V/us fall, so the pair's imbalance grows slowly, and the delay
+   goes as the square root of comp's capacitance times its swing over the tail current. The
+   first layout added 7.3 fF of wiring to comp, and the extracted release was 0.648 us at fs,
+   0 C, 0.576 us at sf, 70 C and 0.541 us at ss, 70 C (``signoff sim
+   signoff/detector_crossings.toml detector --corner C`` at commit c0c7def), with 0.480 and
+   0.486 us at tt and ss_cold. Three changes were tried in turn, on the schematic with comp's
+   and vref's wiring added by hand, before redrawing:
+
+   * Lighter Schmitt inputs (0.42/0.5 NMOS in place of 1/0.5) took 0.05 to 0.07 us off, and are
+     kept. A wider NMOS (2/0.5) was slower.
+   * A shorter input pair (2/2) was faster and loaded vref less, but in a third of the samples
+     at sf, 0 C pg no longer released before the store was gone, so the pair stays 2/3.
+   * More tail current alone (0.42/6 in place of 0.42/8) took 0.04 us off at fs, 0 C for 34 nA
+     of idle current at tt, and more than that starves the mirror at the sf corners.
+
+   Fix: a boost that only a falling store switches on. CB (14 x 14 um) couples the store into
+   sboost, so a 0.2 V/us fall pulls sboost below vss and MT2, gated from vref like MT, adds about
+   80 nA to the tail while the store falls; MBD returns sboost on rises, and slow ramps see
+   nothing. With the 0.42/6 tail and a 4/4 mirror the extracted release is 0.25 to 0.48 us at all
+   nine points (commit 4e63e8d, same commands), the worst 0.479 us at fs, 0 C. That margin is
+   small, and the mismatch samples (not judged by the row) spread about 0.1 us either way.
 
 Bench parameters
    signoff defines vdd before the deck, so ``alterparam`` on a parameter set from {vdd} failed

@@ -52,8 +52,8 @@ LIMITS = {
 DISPOSITION = {
     "rectifier": "listed in the pending list under crossings_rectifier",
     "clamp": "listed in the pending list under crossings_clamp",
-    "detector": "listed in the pending list under detector_crossings (its own configuration runs these "
-                "corners with 30 samples), crossings_detector_ramp and detector_redesign",
+    "detector": "listed in the pending list under detector_crossings (its own configuration runs six of "
+                "these corners with 30 samples) and crossings_detector",
     "load_switch": "listed in the pending list under crossings_load_switch_low_store",
 }
 

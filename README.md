@@ -156,8 +156,8 @@ clamp's level shifter drawn as a thin-oxide device (coldstart_model) and a long 
 in the detector, drawn so in its schematic and its layout alike (pg_hysteresis). `signoff/rectifier.toml` checks the drawn rectifier (DRC in KLayout and
 Magic, LVS, its own bench and the planted layout fault), `signoff/detector.toml` checks the drawn
 detector (DRC, LVS and its rising threshold at the three corners), and
-`signoff/detector_crossings.toml` runs the extracted detector's bench with 30 samples at sf and fs,
-0 C and 70 C. The last line of each run is its
+`signoff/detector_crossings.toml` runs the extracted detector's bench with 30 samples at sf and fs
+at 0 C and 70 C, ss at 70 C and ff at 0 C, the detector's other design corners. The last line of each run is its
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list. `.ci/run` installs what it uses, builds the netlists and the layout, runs
 `make test` and then `signoff run` whole on every configuration in signoff/, and prints

@@ -191,7 +191,8 @@ The reference follows the store
    that slope and multiplies spread by about three: the rising threshold is 1.158 V at tt but
    1.480 V at ss_cold, with 674 mV of hysteresis there (``signoff sim ... detector``). A bias that
    ignores the store (a zero-Vgs leakage source) gave only picoamperes at tt and fifty times more
-   at ff_hot, so it was dropped. This spread stays open.
+   at ff_hot, so it was dropped. The spread stayed until the detector was rebuilt on a native
+   reference (The detector rebuilt on a native reference, below).
 
 Nothing held pg low below the reference's turn-on
    At ff_hot the tail and reference diodes conducted at 0.25 to 0.4 V while the bias string was

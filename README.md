@@ -178,17 +178,19 @@ prints it:
 | a29f044 | 8 | 1107 s | 6705 s (111.7 CPU-minutes) |
 | c0c7def | 8 | 965 s | 5686 s (94.8 CPU-minutes) |
 | 616e738 | 8 | 1412 s | 6497 s (108.3 CPU-minutes) |
+| 3eadceb | 8 | 1200 s | 5923 s (98.7 CPU-minutes) |
 
 The first three runs ended with the same verdicts and gave the same figures in every row. The
-last two carry the rebuilt detector, with its six-corner configuration, and the stress and idle
-benches of the same work; c0c7def is the detector before its tail boost, and the results above
-are from 616e738. Beside both of those runs other simulations of ours (a layout check, `make
-crossings`, `make records` and `make sweeps`) shared the eight cores, so their wall times are
-long for the CPU time (for c0c7def, other hand simulations of the detector). Commit a29f044 changes
-only documents, the pending list, records, the datasheet and a comment after b9d764d, so its run
-repeats the same work, and the 8-core runs of b9d764d and a29f044 show that the CPU time of the
-same work moves by about 5% between runs. Those two had the machine to themselves; beside the
-2-core run, other simulations of ours ran on the other six cores.
+last three carry the rebuilt detector, with its six-corner configuration, and the stress and idle
+benches of the same work. c0c7def is the detector before its tail boost. The results above are
+from 616e738, and 3eadceb, which changes only documents after it, gave the same figure in every
+row. Beside those three runs other simulations of ours shared the eight cores (hand simulations
+of the detector, a layout check, `make crossings`, `make records` and `make sweeps`), so their
+wall times are long for the CPU time. Commit a29f044 changes only documents, the pending list,
+records, the datasheet and a comment after b9d764d, so its run repeats the same work, and the
+8-core runs of b9d764d and a29f044, which had the machine to themselves, show that the CPU time
+of the same work moves by about 5% between runs. Beside the 2-core run, other simulations of
+ours ran on the other six cores.
 The whole run is held to 120 CPU-minutes, so that two cores finish in about an hour, inside CI's
 120 minutes; the CPU time of each bench and corner is in the design notes (Sign-off time), and
 `make cputime` measures it again.

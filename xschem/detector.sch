@@ -39,8 +39,8 @@ reference's own diode takes the charge, so the let-go level
 is the reference pair's. MK only conducts upwards, so a
 falling store leaves vref alone and the release keeps its
 speed. MKR catches the kick node when the store falls.
-10 x 10 um brings vref within 17 mV of its static level when
-the qualifier lets go on a 1 V/us ramp at fs, 0 C.} 360 260 0 0 0.2 0.2 {}
+10 x 10 um leaves vref 21 mV under its static level when the
+qualifier lets go on a 1 V/us ramp at fs, 0 C (10 mV target).} 360 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 380 0 0 0 {name=CK model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 380 -30 0 1 {name=l13 lab=vstore}
 C {lab_pin.sym} 380 30 0 1 {name=l14 lab=kick}
@@ -219,7 +219,7 @@ T {start-up qualifier} 2200 -160 0 0 0.4 0.4 {}
 T {A replica of the reference's kind: four 0.42/0.9 natives
 pull qb up and a thick-oxide NMOS on vqual pulls it down, so
 the let-go level follows the corners as the comparator's trip
-does and stays 0.17 V or more below it. CQ holds qb high on
+does and stays 0.15 V or more below it. CQ holds qb high on
 a fast rise. MQIP and MQIN give qgood for MQR.} 2200 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 2200 0 0 0 {name=MQP1 L=0.9 W=0.42 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 2220 -30 0 1 {name=l117 lab=vstore}

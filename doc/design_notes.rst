@@ -511,10 +511,10 @@ The reference lags a fast rise at fs, 0 C
      reverse, so on the fall it pulls vref towards the kick node and the release grew to 0.59
      and 0.77 us at fs, 0 C.
 
-   The second is kept. The 10 mV target of the architecture for fs, 0 C is missed
-   (``reference_lag_on_ramp``, pending list), but pg still first rises at 1.31 V on that ramp,
-   inside the window, because the reference is low while the store is still rising fast and the
-   qualifier holds pg until 1.18 V.
+   The second is kept. The 10 mV target of the architecture for fs, 0 C is missed: the drawn
+   detector leaves vref 25.4 mV low there (``reference_lag_on_ramp``, pending list, CI run of
+   616e738, extracted). pg still first rises at 1.35 V on that ramp, inside the window, because
+   the qualifier holds pg while the store rises fast and the reference has caught up by then.
 
 The drawn comparator released late at four corners
    pg releases when the comparator's output node comp, driven by the difference of two starved

@@ -513,8 +513,9 @@ The reference lags a fast rise at fs, 0 C
 
    The second is kept. The 10 mV target of the architecture for fs, 0 C is missed: the drawn
    detector leaves vref 25.4 mV low there (``reference_lag_on_ramp``, pending list, CI run of
-   616e738, extracted). pg still first rises at 1.35 V on that ramp, inside the window, because
-   the qualifier holds pg while the store rises fast and the reference has caught up by then.
+   616e738, extracted). pg still first rises at 1.35 V on that ramp, inside the window: on a
+   1 V/us rise the qualifier's 50 fF MIM holds qb until the store is near 1.2 V (1.18 V on the
+   schematic), above the threshold, so the low reference does not bring pg up early.
 
 The drawn comparator released late at four corners
    pg releases when the comparator's output node comp, driven by the difference of two starved

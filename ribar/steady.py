@@ -219,8 +219,7 @@ class Simulator:
         vstore = rawfile.vector(plot, "vstore")
         unit = -measure.mean(t, rawfile.vector(plot, "i(vreplica)"), start, stop) / 1e6
         capacitance = unit * 55
-        delivered = measure.delivered_power(t, rawfile.vector(plot, "rf_p"), rawfile.vector(plot, "i(vmeter_p)"),
-                                            rawfile.vector(plot, "rf_n"), rawfile.vector(plot, "i(vmeter_n)"), start, stop)
+        delivered = pin_power(plot, start, stop)
         drift, drift_node = 0.0, ""
         for name, values in plot.items():
             if name.startswith(self.top.levels) and "#" not in name and not name.startswith("i("):
@@ -371,6 +370,12 @@ def delivered_text(watts):
 def expected_level(target_dbm, load_ohm, pce=0.6, ceiling=1.55):
     """First guess of the store level: the load takes pce of the delivered power, and the clamp caps the store."""
     return min(math.sqrt(pce * 10 ** ((target_dbm - 30) / 10) * load_ohm), ceiling)
+
+
+def pin_power(plot, start, stop):
+    """Mean power into both RF pins between start and stop, from the vmeter_p and vmeter_n probes."""
+    return measure.delivered_power(rawfile.vector(plot, "time"), rawfile.vector(plot, "rf_p"), rawfile.vector(plot, "i(vmeter_p)"),
+                                   rawfile.vector(plot, "rf_n"), rawfile.vector(plot, "i(vmeter_n)"), start, stop)
 
 
 def initial_amplitude(target_dbm):

@@ -88,10 +88,7 @@ def run_coldstart(files, available_dbm):
     found = {name: float(value) for name, value in found.items()}
 
     # delivered power from the start up to the first pg rise, as in the steady runs' window
-    t = rawfile.vector(plot, "time")
-    found["delivered_w"] = measure.delivered_power(t, rawfile.vector(plot, "rf_p"), rawfile.vector(plot, "i(vmeter_p)"),
-                                                   rawfile.vector(plot, "rf_n"), rawfile.vector(plot, "i(vmeter_n)"),
-                                                   float(t[0]), 1e-6 * found["t_pg_us"])
+    found["delivered_w"] = steady.pin_power(plot, float(rawfile.vector(plot, "time")[0]), 1e-6 * found["t_pg_us"])
     return plot, found
 
 

@@ -464,7 +464,8 @@ The detector rebuilt on a native reference
    it no longer falls with the store, and the qualifier is a replica of the reference's kind (four
    0.42/0.9 natives against a thick-oxide NMOS on 6/7 of the store), so its let-go follows the
    comparator's trip over the corners. The figures below come from hand runs of the detector
-   bench's deck on the netlist of that commit, schematic, at nine corner and temperature points.
+   bench's deck on the schematic at nine corner and temperature points: on the netlist of that
+   commit, or, for each variant named, on a hand-edited copy of it that was not committed.
 
    Three choices did not work at first. With four 3/0.9 natives in series (a third of the
    current) the reference tracked a 1 V/us rise far worse than the two-native cell even
@@ -494,8 +495,9 @@ The detector rebuilt on a native reference
 The reference lags a fast rise at fs, 0 C
    The natives give 2.7 nA at fs, 0 C, and the comparator's input, the tail device and the
    diode load vref, so on a 1 V/us rise the reference lags the divider, whose MIMs make it
-   instant. Three kicks were tried on the schematic (hand runs, fs, 0 C and ss, 0 C, figures as
-   the reference's level where the qualifier lets go less its static level):
+   instant. Three kicks were tried on the schematic (hand runs on copies that were not committed,
+   fs, 0 C and ss, 0 C, figures as the reference's level where the qualifier lets go less its
+   static level):
 
    * A plain MIM from the store to vref (8 to 18 fF): -20 mV at fs, 0 C and +15 mV at ss, 0 C
      at the smallest size, and larger ones overshoot by tens of millivolts, because the
@@ -525,8 +527,8 @@ The drawn comparator released late at four corners
    first layout added 7.3 fF of wiring to comp, and the extracted release was 0.648 us at fs,
    0 C, 0.576 us at sf, 70 C and 0.541 us at ss, 70 C (``signoff sim
    signoff/detector_crossings.toml detector --corner C`` at commit c0c7def), with 0.480 and
-   0.486 us at tt and ss_cold. Three changes were tried in turn, on the schematic with comp's
-   and vref's wiring added by hand, before redrawing:
+   0.486 us at tt and ss_cold. Three changes were tried in turn, by hand runs on copies of the
+   schematic (not committed) with comp's and vref's wiring added as capacitors, before redrawing:
 
    * Lighter Schmitt inputs (0.42/0.5 NMOS in place of 1/0.5) took 0.05 to 0.07 us off, and are
      kept. A wider NMOS (2/0.5) was slower.

@@ -244,8 +244,8 @@ foreach index {1 2 3 4 5 6} {
 # micrometres long. This row is upside down: its strips end in the channel above, its gates
 # face the vref and vtap tracks below. The tail boost's MT2 and MBD follow MT at the right end.
 set yn 14.5
-row 24.7 $yn 1 [list \
-    [list MQIN $nlvt 0.42 0.5 viagl 100] [list MI2N $nlvt 0.42 0.5] [list MO2N $nlvt 1.5 0.5] \
+row 26.63 $yn 1 [list \
+    [list MQIN $nlvt 0.42 0.5 viagl 100] [list MO2N $nlvt 1.5 0.5] \
     [list MO1N $nlvt 1.5 0.5] [list MI1N $nlvt 0.42 0.5] [list MSNF $nlvt 0.42 2]]
 row 45.0 $yn 1 [list \
     [list nd1 $nlvt 1 3] [list MP1a $nlvt 1 3] [list MP2a $nlvt 1 3 viasrc +10] \
@@ -259,16 +259,18 @@ jumper MBD l
 # Comparator and logic, PMOS row
 # The load mirror is ML1 ML2 ML2 ML1 (W = 2 fingers) between dummies, above the pair, with the
 # Schmitt trigger's PMOS inputs and MQR between the halves of ML2. All share one n-well on
-# vstore with the logic, whose devices sit right above their NMOS partners. MH sits alone at
-# the left end: its slot is clear for L = 20 um, and every wire of it follows its pins.
+# vstore with the logic, whose devices sit right above their NMOS partners, and with the
+# qualifier's gate switches MQF and MQT. The tap switches MTF and MTR sit in a well of their own
+# at the left end, above the divider nodes that they select.
 set yp 23.7
-mos MH $plvt 12.5 $yp 0 w 0.42 l 0.5 viagl 100
-row 24.7 $yp 0 [list \
-    [list MQIP $plvt 0.42 0.5 viagl 100] [list MI2P $plvt 0.42 0.5] [list MO2P $pstd 0.42 0.5] \
-    [list MO1P $pstd 0.42 0.5] [list MI1P $plvt 0.42 0.5] [list MSPF $plvt 0.42 2] [list pd1 $plvt 2 4] \
-    [list ML1a $plvt 2 4] [list ML2a $plvt 2 4 viasrc +10] [list MSP2 $plvt 0.42 0.5] \
-    [list MSP1 $plvt 0.42 0.5] [list MQR $pstd 0.42 0.5] [list ML2b $plvt 2 4 viadrn +10] \
-    [list ML1b $plvt 2 4] [list pd2 $plvt 2 4]]
+row 16.0 $yp 0 [list [list MTF $plvt 1 0.35 viagl 100] [list MTR $plvt 1 0.35]]
+row 26.63 $yp 0 [list \
+    [list MQIP $plvt 0.42 0.5 viagl 100] [list MO2P $pstd 0.42 0.5] \
+    [list MO1P $pstd 0.42 0.5] [list MI1P $plvt 0.42 0.5] [list MSPF $plvt 0.42 2] \
+    [list MQF $pstd 0.42 0.5] [list MQT $pstd 0.42 0.5] [list pd1 $plvt 2 2] \
+    [list ML1a $plvt 2 2] [list ML2a $plvt 2 2 viasrc +10] [list MSP2 $plvt 0.42 0.5] \
+    [list MSP1 $plvt 0.42 0.5] [list MQR $pstd 0.42 0.5] [list ML2b $plvt 2 2 viadrn +10] \
+    [list ML1b $plvt 2 2] [list pd2 $plvt 2 2]]
 dummy pd1
 dummy pd2
 jumper ML1a r
@@ -302,7 +304,7 @@ proc bridge {net left right} {
 }
 
 # logic: inverter pairs joined straight across the channel
-foreach {net n p} {qb MQIN.g MQIP.g qgood MQIN.r MQIP.r pg MI2N.g MI2P.g pgb MI2N.r MI2P.r pg MO2N.l MO2P.l \
+foreach {net n p} {qb MQIN.g MQIP.g qgood MQIN.r MQIP.r pg MO2N.l MO2P.l \
         qb MO2N.g MO2P.g bad MO1N.g MO1P.g bad MI1N.l MI1P.l sch MI1N.g MI1P.g sch MSNF.g MSPF.g} {
     riser $net $n $p
 }
@@ -320,9 +322,9 @@ foreach spec {MP2a.r MP2b.l ML2a.r ML2b.l} {
 }
 track comp 16.1 {MP2a.r MSN2.g MSN1.g MP2b.l} {58.3}
 track bad 16.1 [list [at MO1N.g 16.1] [at MI1N.l 16.1]]
-track pg 16.7 [list [at MI2N.g 16.7] [at MO2N.l 16.7] MO1N.r]
+track pg 16.7 [list [at MO2N.l 16.7] MO1N.r]
 track vstore 16.7 {MSNF.l} {34.0}
-track vss 17.3 {MQIN.t MQIN.l MI2N.l MO2N.r MI1N.r nd1.l MSN1.r nd2.r MT.r MBD.r} \
+track vss 17.3 {MQIN.t MQIN.l MO2N.r MI1N.r nd1.l MSN1.r nd2.r MT.r MBD.r} \
     [list $vss_x 35.6 $band_vss]
 track schn 17.9 {MSNF.r MSN2.r}
 track sch 18.5 [list [at MI1N.g 18.5] [at MSNF.g 18.5] MSN2.l [at MSP2.l 18.5]]
@@ -333,23 +335,38 @@ riser mirror ML1a.r 19.7
 
 # channel, PMOS side
 track schp 20.3 {MSPF.r MSP2.r}
-track vstore 20.9 {MH.t MH.l MQIP.t MQIP.l MI2P.l MO1P.r MI1P.r pd1.l ML1a.l ML2a.l MSP1.r MQR.l \
+track vstore 20.9 {MTF.t MQIP.t MQIP.l MO1P.r MI1P.r MQF.l pd1.l ML1a.l ML2a.l MSP1.r MQR.l \
     ML2b.r ML1b.r pd2.r} [list $vstore_x 34.0]
-track vqual 21.5 {MH.r} {36.7}
+track vqual 21.5 {MQT.r} {36.7}
 track vss 22.1 {MSPF.l} {35.6}
 track comp 22.1 {ML2a.r MSP2.g MSP1.g MQR.r ML2b.l} {58.3}
 foreach {net x y0 y1} {comp 58.3 16.1 22.1 vstore 34.0 16.7 20.9 vss 35.6 17.3 22.1} {
     spine $net $x [expr {$y0 - 0.27}] [expr {$y1 + 0.27}]
 }
 
-# above the PMOS row: the mirror's gates, pgb to MH and qgood to MQR
+# above the PMOS row: the mirror's gates, qgood to MQR, and bad and sch to the switches
 set y [expr {$yp + 1.6}]
 track mirror $y {ML1a.g ML2a.g ML2b.g ML1b.g}
-track pgb $y [list MH.g [at MI2P.r $y]]
-riser pgb MI2P.r $y
+track bad $y {MTF.g MO1P.g MQF.g}
 set y [expr {$yp + 2.2}]
 track qgood $y [list MQR.g [at MQIP.r $y]]
 riser qgood MQIP.r $y
+track sch [expr {$yp + 2.8}] {MTR.g MI1P.g MQT.g}
+
+# Tap and qualifier switches
+# vtap and div5 come up from the divider to MTR and MTF under the left end of the PMOS row, and
+# vin goes back down beside them and along the old vtap route to the pair. qin leaves between
+# MQF and MQT and goes down to MQN.
+bridge vin MTF.r MTR.l
+set vin_x 20.5
+track vin 22.7 {MTF.r MTR.l} [list $vin_x]
+spine vin $vin_x 11.33 22.97
+track vtap 22.1 {MTR.r} [list $drop(4)]
+track div5 21.5 {MTF.l} [list $drop(5)]
+bridge qin MQF.r MQT.l
+set qin_x [expr {([lindex [pin MQF.r] 0] + [lindex [pin MQT.l] 0]) / 2}]
+track qin 22.1 {MQF.r MQT.l} [list $qin_x]
+spine qin $qin_x -2.27 22.37
 
 # Reference
 # MN1 and MN2 beside the diode MD, gates joined along the top, with the kick devices MK and MKR,
@@ -408,7 +425,7 @@ foreach {spec y} {MD.r 3.5 MKR.r 8.73 MQN.r -5.25} {
 spine vss $band_vss -5.52 17.57
 
 track vstore -5.5 [list [at dummy_right.r -5.5] MQP1.l]
-track vqual -2.0 {MQN.g} {36.7}
+track qin -2.0 {MQN.g} [list $qin_x]
 
 # qb to the logic, under the NMOS row
 set x 46.6
@@ -416,10 +433,10 @@ track qb [lindex [pin MQP1.g] 1] {MQP1.g} [list $x]
 spine qb $x -4.94 12.87
 track qb 12.6 {MQIN.g MO2N.g} [list $x]
 
-# vtap to the pair, under the NMOS row
-track vtap 11.6 {} [list $drop(4) 47.5]
-spine vtap 47.5 11.33 12.87
-track vtap 12.6 {MP2a.g MP2b.g} {47.5}
+# vin to the pair, under the NMOS row
+track vin 11.6 {} [list $vin_x 47.5]
+spine vin 47.5 11.33 12.87
+track vin 12.6 {MP2a.g MP2b.g} {47.5}
 
 # Divider capacitors
 # CD1..CD7 form a ladder of four columns below the divider, CD(2k-1) in the lower row and CD(2k)
@@ -505,9 +522,9 @@ tap div3 bottom $drop(3) $bar [expr {[column 1] + 0.74}] -15.6
 tap vtap top $drop(4) $bar [expr {[column 1] + 4.34}] -14.8
 tap div5 bottom $drop(5) $bar [expr {[column 2] + 0.3}] -14.0
 tap vqual top $drop(6) $bar [expr {[column 2] + 4.0}] -13.2
-spine vtap $drop(4) $bar 11.87
+spine vtap $drop(4) $bar 22.37
+spine div5 $drop(5) $bar 21.77
 spine vqual $drop(6) $bar 21.77
-via via2 vqual $drop(6) -2.0
 
 # CQ and CK in the band, below the qualifier and right of it
 # Their strips stay on the right, and vstore reaches their top plates in metal4 from below,
@@ -543,14 +560,16 @@ foreach {x0 y0 x1 y1} [list $x -5.5 $x $y $x $y $vstore_drop $y $cq_x $y $cq_x -
 # CB right of CK, over the same well
 # Its top plate sits on the vstore drop, and its bottom plate lies straight under MBD, whose gate
 # takes sboost down to it, so that sboost stays a few micrometres long.
-set cb_x 92.8
-set cb_y 2.0
-place CB $mim $cb_x $cb_y 0 w 14 l 14 bconnect 0
-rect nwell 83.0 -14.0 [expr {$cb_x + 8.5}] [expr {$cb_y + 7.8}]
-wire metal4 vstore [expr {$vstore_drop - 0.25}] $y [expr {$vstore_drop + 0.25}] [expr {$cb_y - 6.7}]
+set cb_side 20.0
+set cb_x 95.8
+set cb_y -1.0
+place CB $mim $cb_x $cb_y 0 w $cb_side l $cb_side bconnect 0
+set half [expr {$cb_side / 2}]
+rect nwell [expr {$cb_x - $half - 2.8}] -14.0 [expr {$cb_x + $half + 1.5}] [expr {$cb_y + $half + 0.8}]
+wire metal4 vstore [expr {$vstore_drop - 0.25}] $y [expr {$vstore_drop + 0.25}] [expr {$cb_y - $half + 0.3}]
 set x [lindex [pin MBD.g] 0]
 track sboost 12.0 {MBD.g} [list $x]
-spine sboost $x [expr {$cb_y + 7.1}] 12.27
+spine sboost $x [expr {$cb_y + $half + 0.1}] 12.27
 
 # n-well under the ladder, tapped to vstore
 # Every bottom plate has about 10 fF to whatever lies beneath it. Over bare substrate this adds

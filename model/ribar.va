@@ -99,7 +99,7 @@ module ribar_model(store, pg, rail, vss);
         I(store, vss) <+ ddt(c_int * v);
         I(store, rail) <+ i_switch;
 
-        // hysteresis: pg selects the falling threshold, as the detector's divider switch does
+        // hysteresis: pg selects the falling threshold, as the detector's tap select does
         vth = vth_rise - (vth_rise - vth_fall) * on;
         target = 0.5 * (1 + tanh((v - vth) / v_width));
         // rising and falling delays differ, so the time constant follows the way the state moves

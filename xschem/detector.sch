@@ -56,12 +56,12 @@ C {lab_pin.sym} 400 230 0 1 {name=l21 lab=kick}
 C {lab_pin.sym} 400 200 0 1 {name=l22 lab=vss}
 T {store divider and hysteresis} 740 -160 0 0 0.4 0.4 {}
 T {Seven 20/1 lvt PMOS diodes, each body on its own source.
-vtap is 4/7 of the store and vqual 6/7. While pg is high MH
-shorts the top element, so the tap reads 4/6 and pg falls at
-a 1/7 lower store level. 20 um keeps the divider at 9 nA at
-tt and 1.8 uA at fs, 70 C with the top element shorted.
-About 1 pF across each element, so a store edge divides in
-the static ratio. Top plate on the upper node.} 740 760 0 0 0.2 0.2 {}
+vtap is 4/7 of the store, div5 5/7 and vqual 6/7. The divider
+never switches: pg only chooses which tap the comparator sees
+(tap select, right). 20 um keeps the divider at DIVTT at tt
+and DIVFS at fs, 70 C. About 1 pF across each element, so a
+store edge divides in the static ratio. Top plate on the
+upper node.} 740 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 0 0 0 {name=MD7 L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 -30 0 1 {name=l23 lab=vstore}
 C {lab_pin.sym} 740 0 0 0 {name=l24 lab=vqual}
@@ -118,20 +118,16 @@ C {lab_pin.sym} 900 530 0 1 {name=l62 lab=div1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 600 0 0 {name=CD1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 570 0 1 {name=l63 lab=div1}
 C {lab_pin.sym} 900 630 0 1 {name=l64 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=MH L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1020 -30 0 1 {name=l65 lab=vstore}
-C {lab_pin.sym} 980 0 0 0 {name=l66 lab=pgb}
-C {lab_pin.sym} 1020 30 0 1 {name=l67 lab=vqual}
-C {lab_pin.sym} 1020 0 0 1 {name=l68 lab=vstore}
 T {comparator} 1200 -160 0 0 0.4 0.4 {}
 T {MT takes its gate from vref, so the tail does not fall with
 the store: 0.42/6 gives 150 nA at tt. The pair is lvt so that
 the tail keeps its headroom below a 0.6 V input at cold
 corners, and 6 um2 keeps the sigma at the store near 12 mV.
 A 2/2 pair released faster but, in a third of the samples at
-sf, 0 C, not before the store was gone. The 4/4 mirror keeps
-its headroom at the sf falling threshold with the boosted
-tail, where an 1/8 mirror starved the pair.
+sf, 0 C, not before the store was gone. The 4/2 mirror keeps
+its headroom at the sf, 0 C falling threshold (0.79 V), where
+a 4/4 one needed 0.65 V of gate drive and held comp low until
+the store reached 0.63 V.
 MQR holds comp high (not good) until the qualifier lets go.} 1200 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 300 0 0 {name=MT L=6 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 270 0 1 {name=l69 lab=tail}
@@ -139,16 +135,16 @@ C {lab_pin.sym} 1280 300 0 0 {name=l70 lab=vref}
 C {lab_pin.sym} 1320 330 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1320 300 0 1 {name=l72 lab=vss}
 T {Tail boost on falls: a falling store pulls sboost below vss
-through CB (14 x 14 um, about 0.4 pF), so MT2 adds about
-80 nA to the tail at 0.2 V/us and nothing on slow ramps.
-MBD returns sboost on rises. It takes about 0.1 us off the
-release at fs, 0 C.} 1200 -330 0 0 0.2 0.2 {}
+through CB (20 x 20 um, about 0.8 pF), so MT2 adds about
+160 nA to the tail at 0.2 V/us and nothing on slow ramps.
+MBD returns sboost on rises. It takes 0.1 to 0.15 us off the
+release.} 1200 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 300 0 0 {name=MT2 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 270 0 1 {name=l179 lab=tail}
 C {lab_pin.sym} 1480 300 0 0 {name=l180 lab=vref}
 C {lab_pin.sym} 1520 330 0 1 {name=l181 lab=sboost}
 C {lab_pin.sym} 1520 300 0 1 {name=l182 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 300 0 0 {name=CB model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 300 0 0 {name=CB model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 1 {name=l183 lab=vstore}
 C {lab_pin.sym} 1620 330 0 1 {name=l184 lab=sboost}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 400 0 0 {name=MBD L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -163,15 +159,15 @@ C {lab_pin.sym} 1220 230 0 1 {name=l75 lab=tail}
 C {lab_pin.sym} 1220 200 0 1 {name=l76 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 200 0 0 {name=MP2 L=3 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 170 0 1 {name=l77 lab=comp}
-C {lab_pin.sym} 1380 200 0 0 {name=l78 lab=vtap}
+C {lab_pin.sym} 1380 200 0 0 {name=l78 lab=vin}
 C {lab_pin.sym} 1420 230 0 1 {name=l79 lab=tail}
 C {lab_pin.sym} 1420 200 0 1 {name=l80 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 100 0 0 {name=ML1 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 100 0 0 {name=ML1 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 70 0 1 {name=l81 lab=vstore}
 C {lab_pin.sym} 1180 100 0 0 {name=l82 lab=mirror}
 C {lab_pin.sym} 1220 130 0 1 {name=l83 lab=mirror}
 C {lab_pin.sym} 1220 100 0 1 {name=l84 lab=vstore}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 100 0 0 {name=ML2 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 100 0 0 {name=ML2 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 70 0 1 {name=l85 lab=vstore}
 C {lab_pin.sym} 1380 100 0 0 {name=l86 lab=mirror}
 C {lab_pin.sym} 1420 130 0 1 {name=l87 lab=comp}
@@ -217,10 +213,13 @@ C {lab_pin.sym} 1920 280 0 1 {name=l115 lab=schn}
 C {lab_pin.sym} 1920 250 0 1 {name=l116 lab=vss}
 T {start-up qualifier} 2200 -160 0 0 0.4 0.4 {}
 T {A replica of the reference's kind: four 0.42/0.9 natives
-pull qb up and a thick-oxide NMOS on vqual pulls it down, so
+pull qb up and a thick-oxide NMOS on qin pulls it down, so
 the let-go level follows the corners as the comparator's trip
-does and stays 0.15 V or more below it. CQ holds qb high on
-a fast rise. MQIP and MQIN give qgood for MQR.} 2200 760 0 0 0.2 0.2 {}
+does and stays 0.15 V or more below it. qin is vqual while pg
+is low and the store while pg is high, so the qualifier takes
+pg back only 1/7 below its let-go, well under the falling
+threshold. CQ holds qb high on a fast rise. MQIP and MQIN
+give qgood for MQR.} 2200 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 2200 0 0 0 {name=MQP1 L=0.9 W=0.42 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 2220 -30 0 1 {name=l117 lab=vstore}
 C {lab_pin.sym} 2180 0 0 0 {name=l118 lab=qb}
@@ -243,7 +242,7 @@ C {lab_pin.sym} 2220 330 0 1 {name=l131 lab=qb}
 C {lab_pin.sym} 2220 300 0 1 {name=l132 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 400 0 0 {name=MQN L=1 W=0.7 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2220 370 0 1 {name=l133 lab=qb}
-C {lab_pin.sym} 2180 400 0 0 {name=l134 lab=vqual}
+C {lab_pin.sym} 2180 400 0 0 {name=l134 lab=qin}
 C {lab_pin.sym} 2220 430 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 2220 400 0 1 {name=l136 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 400 0 0 {name=CQ model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
@@ -264,7 +263,7 @@ T {pg is the NOR of bad and qb, so qb alone holds pg low while
 the store is too low for the comparator. Standard-threshold
 PMOS in the NOR, since lvt ones leaked pg up to 0.23 V at a
 0.25 V store at fs, 70 C. The 1.5 um pull-downs hold pg
-against the load switch's gate. MI2P and MI2N give pgb for MH.} 2700 560 0 0 0.2 0.2 {}
+against the load switch's gate.} 2700 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 0 0 0 {name=MI1P L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2720 -30 0 1 {name=l147 lab=vstore}
 C {lab_pin.sym} 2680 0 0 0 {name=l148 lab=sch}
@@ -295,13 +294,37 @@ C {lab_pin.sym} 3120 170 0 1 {name=l167 lab=pg}
 C {lab_pin.sym} 3080 200 0 0 {name=l168 lab=qb}
 C {lab_pin.sym} 3120 230 0 1 {name=l169 lab=vss}
 C {lab_pin.sym} 3120 200 0 1 {name=l170 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 350 0 0 {name=MI2P L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2920 320 0 1 {name=l171 lab=vstore}
-C {lab_pin.sym} 2880 350 0 0 {name=l172 lab=pg}
-C {lab_pin.sym} 2920 380 0 1 {name=l173 lab=pgb}
-C {lab_pin.sym} 2920 350 0 1 {name=l174 lab=vstore}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2900 450 0 0 {name=MI2N L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2920 420 0 1 {name=l175 lab=pgb}
-C {lab_pin.sym} 2880 450 0 0 {name=l176 lab=pg}
-C {lab_pin.sym} 2920 480 0 1 {name=l177 lab=vss}
-C {lab_pin.sym} 2920 450 0 1 {name=l178 lab=vss}
+T {tap select} 1000 -160 0 0 0.4 0.4 {}
+T {The comparator's own decision switches its input vin from
+vtap (MTR, while bad) to div5 (MTF, while good), and the
+qualifier's gate qin from vqual (MQT) to the store (MQF).
+pg then falls at about 0.78 of the rising store level, on
+every cycle, since the divider itself never changes.
+Shorting a divider element instead left its MIM empty when
+pg fell, and the next rise came up to 0.2 V early. sch and
+bad drive the switches, so that pg carries no switch gate.
+MTR and MTF at L = 0.35: at L = 0.5, with 0.57 V of gate
+drive at the fall, MTF lagged div5 by microseconds at sf, 0 C
+and pg released 4 us late. MQT and MQF are standard-threshold,
+since an lvt switch leaked about a nanoampere from the store
+into vqual and moved both thresholds by up to 28 mV.} 1000 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=MTR L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 -30 0 1 {name=l189 lab=vtap}
+C {lab_pin.sym} 980 0 0 0 {name=l190 lab=sch}
+C {lab_pin.sym} 1020 30 0 1 {name=l191 lab=vin}
+C {lab_pin.sym} 1020 0 0 1 {name=l192 lab=vstore}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 100 0 0 {name=MTF L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 70 0 1 {name=l193 lab=div5}
+C {lab_pin.sym} 980 100 0 0 {name=l194 lab=bad}
+C {lab_pin.sym} 1020 130 0 1 {name=l195 lab=vin}
+C {lab_pin.sym} 1020 100 0 1 {name=l196 lab=vstore}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 200 0 0 {name=MQT L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 170 0 1 {name=l197 lab=vqual}
+C {lab_pin.sym} 980 200 0 0 {name=l198 lab=sch}
+C {lab_pin.sym} 1020 230 0 1 {name=l199 lab=qin}
+C {lab_pin.sym} 1020 200 0 1 {name=l200 lab=vstore}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 300 0 0 {name=MQF L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 270 0 1 {name=l201 lab=vstore}
+C {lab_pin.sym} 980 300 0 0 {name=l202 lab=bad}
+C {lab_pin.sym} 1020 330 0 1 {name=l203 lab=qin}
+C {lab_pin.sym} 1020 300 0 1 {name=l204 lab=vstore}

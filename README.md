@@ -155,8 +155,8 @@ record beside the whole circuit on transistors) and writes the Records on the mo
 at tt, ss_cold and ff_hot, with the extracted rectifier and detector and the other blocks as schematics, and
 holds each figure to the specification's limits, which `signoff/ribar.limits.toml` holds as a copy
 of the locked limits. It also plants two circuit slips, each of which a row must catch: the
-clamp's level shifter drawn as a thin-oxide device (coldstart_model) and a long hysteresis switch
-in the detector, drawn so in its schematic and its layout alike (pg_hysteresis). `signoff/rectifier.toml` checks the drawn rectifier (DRC in KLayout and
+clamp's level shifter drawn as a thin-oxide device (coldstart_model) and the detector's
+falling-tap switch wired to the rising tap, in its schematic and its layout alike (pg_hysteresis). `signoff/rectifier.toml` checks the drawn rectifier (DRC in KLayout and
 Magic, LVS, its own bench and the planted layout fault), `signoff/detector.toml` checks the drawn
 detector (DRC, LVS and its rising threshold at the three corners), and
 `signoff/detector_crossings.toml` runs the extracted detector's bench with 30 samples at sf and fs

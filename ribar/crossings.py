@@ -31,6 +31,7 @@ BLOCKS = [
     ("rectifier", "rectifier", "benches/rectifier.sp", False),
     ("clamp", "clamp", "benches/clamp.sp", False),
     ("detector", "detector", "benches/detector.sp", True),
+    ("detector_cycles", "cycles", "benches/cycles.sp", False),
     ("load_switch", "loadsw", "benches/loadsw.sp", True),
 ]
 
@@ -45,6 +46,9 @@ LIMITS = {
     ("detector", "pg_ramp_max_v"): (None, 0.15, "specification row"),
     ("detector", "vstore_first_pg_v"): (0.85, 1.55, "project row"),
     ("detector", "t_release_us"): (None, 0.5, "project row"),
+    ("detector_cycles", "hyst_repeat_mv"): (100, None, "project row"),
+    ("detector_cycles", "rise_repeat_min_v"): (0.85, 1.55, "project row"),
+    ("detector_cycles", "rise_repeat_max_v"): (0.85, 1.55, "project row"),
     ("load_switch", "drop_mv"): (None, 50, "specification row"),
 }
 
@@ -54,6 +58,7 @@ DISPOSITION = {
     "clamp": "listed in the pending list under crossings_clamp",
     "detector": "listed in the pending list under detector_crossings (its own configuration runs six of "
                 "these corners with 30 samples) and crossings_detector",
+    "detector_cycles": "listed in the pending list under crossings_detector_cycles",
     "load_switch": "listed in the pending list under crossings_load_switch_low_store",
 }
 

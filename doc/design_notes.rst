@@ -460,7 +460,8 @@ The detector rebuilt on a native reference
    architecture's reference: two nfet_03v3_nvt 6/0.9 natives at Vgs = 0 over an
    nfet_g5v0d10v5 6/0.5 diode, three times the measured cell's area for mismatch. The divider is
    seven 20/1 lvt PMOS diodes with the tap at 4/7 and one element shorted by pg, so the
-   hysteresis is a seventh of the rising threshold. The comparator's tail is gated from vref, so
+   hysteresis was a seventh of the rising threshold (since replaced by a tap select, see The rise
+   after a fall came early, below). The comparator's tail is gated from vref, so
    it no longer falls with the store, and the qualifier is a replica of the reference's kind (four
    0.42/0.9 natives against a thick-oxide NMOS on 6/7 of the store), so its let-go follows the
    comparator's trip over the corners. The figures below come from hand runs of the detector
@@ -543,6 +544,51 @@ The drawn comparator released late at four corners
    nothing. With the 0.42/6 tail and a 4/4 mirror the extracted release is 0.25 to 0.48 us at all
    nine points (commit 4e63e8d, same commands), the worst 0.479 us at fs, 0 C. That margin is
    small, and the mismatch samples (not judged by the row) spread about 0.1 us either way.
+
+The rise after a fall came early
+   While pg was high, MH shorted the top divider element MD7 together with its MIM CD7. When pg
+   fell, CD7 was empty, so the MIMs held vtap near its pg-high ratio (4/6 of the store) until the
+   elements' sub-threshold currents moved the charge back, and at ss_cold they carry so little
+   that this takes far longer than a cycle of the store. The detector bench saw only the first rise from an empty store. The
+   cycles bench ramps the store from 0 V to 1.3 V, then twice down to 0.7 V and back, at 1 kV/s and
+   at 10 kV/s, and takes the smallest later rise less the fall before it: 83.1 mV at tt, 16.6 mV at
+   ss_cold and 148.7 mV at ff_hot (extracted, ``signoff sim signoff/ribar.toml cycles --corner C``
+   at commit 8bd98d4).
+
+   Fix: the divider never switches. The comparator's input vin comes from vtap (4/7) through MTR
+   while the comparator says bad and from div5 (5/7) through MTF while it says good, and the
+   qualifier's gate moves from vqual to the store through MQT and MQF on the same signals, so its
+   let-go and its lower level while pg is high stay as they were. pg then falls at about 0.78 of
+   the rising level on every cycle. The figures in the list below come from hand runs of the
+   detector bench on copies of the schematic netlist that were not committed, unless a commit is
+   named.
+
+   * With the fall near 0.8 V, the 4/4 load mirror needed 0.65 V of gate drive at sf, 0 C, and
+     comp stayed low until the store reached 0.63 V. A 4/2 mirror works there (falling threshold
+     0.79 V, release 0.19 us). An 8/4 one also worked but released 27 and 34 ns later at tt and
+     fs, 0 C.
+   * MTF at L = 0.5 um has only 0.57 V of gate drive at the fall, and at sf, 0 C it lagged div5
+     so far that pg released 4.1 us late. At L = 0.35 um the release is 0.19 us.
+   * lvt qualifier switches leaked about a nanoampere from the store into vqual and lowered the
+     rising threshold by 12 mV at tt and 28 mV at ff_hot, so MQT and MQF are standard-threshold.
+   * With the switches' gates on pg and pgb, their channels coupled the ramp into pg, and
+     pg_low_on_ramp reached 0.142 V at fs, 0 C against 0.15 V (a drawn and extracted version that
+     was not committed). sch and bad drive them now, which brings it back to 0.071 V there (on the
+     tree of commit cca0ad4, extracted), and the pgb inverter is gone.
+   * vin's gate (about 50 fF) and wiring (11 fF on the extracted cell) load the chosen tap, so on
+     a fast fall div5 follows the store at 0.657 rather than 5/7 (a 0.4 V step in 100 ns at ss,
+     70 C, on that uncommitted extracted version), and pg released 0.515 us after the crossing at
+     ss, 70 C. A 20 x 20 um CB, which doubles the tail boost, brought that to 0.486 us (``signoff
+     sim signoff/detector_crossings.toml detector --corner ss_hot --samples 0`` on the tree of
+     commit cca0ad4, extracted). A fixed 8 x 8 um MIM from div5 to the store balanced the fall (0.154 us at ss, 70 C on the schematic) but
+     over-balanced div5 while pg was low, and at sf, 0 C, where the divider runs on its MIMs even
+     on the slow ramp, the falling threshold dropped to 0.62 V and the comparator starved. It was
+     not kept.
+
+   The hysteresis is now about a fifth of the rising threshold, and the threshold sigma rose by
+   about half, inside the specification's 25 mV but over the architecture's 15 mV target at
+   ss_cold. The release margin is small at ss, 70 C. The README's results and the datasheet give
+   the figures of the final run.
 
 Bench parameters
    signoff defines vdd before the deck, so ``alterparam`` on a parameter set from {vdd} failed

@@ -302,3 +302,24 @@ searches' convergence, the others by the detector's rebuild on a native referenc
        105.9 CPU-minutes on eight cores (1065 s of wall time) and 110.1 CPU-minutes restricted to
        two (3416 s), both green (README, CI time), and the design notes (Sign-off time) give each
        bench's CPU time per corner from ``make cputime``.
+
+Later finding
+-------------
+
+Found on the built detector of commit 3a1bd7e, by cycling the store through both thresholds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R29
+     - Every rise after a fall came early, since the shorted element's MIM was empty: 16.6 mV of
+       hysteresis at ss_cold.
+     - high
+     - pg selects a tap of a fixed divider.
+     - Row ``pg_hysteresis_repeated`` (cycles bench) at nine corners.

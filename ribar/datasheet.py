@@ -31,7 +31,8 @@ EXTRACTED_LONG = "extracted rectifier and detector with the clamp and load switc
 SOURCES = {
     "pce": EXTRACTED, "vout": EXTRACTED, "pce20": EXTRACTED, "stress": EXTRACTED,
     "coldstart": EXTRACTED, "plain": EXTRACTED,
-    "detector": "extracted detector", "loadsw": "schematic", "clamp": "schematic",
+    "detector": "extracted detector", "cycles": "extracted detector", "loadsw": "schematic",
+    "clamp": "schematic",
     "idle": "extracted detector, clamp and load switch schematic", "model": "model",
 }
 

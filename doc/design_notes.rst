@@ -585,10 +585,13 @@ The rise after a fall came early
      on the slow ramp, the falling threshold dropped to 0.62 V and the comparator starved. It was
      not kept.
 
-   The hysteresis is now about a fifth of the rising threshold, and the threshold sigma rose by
-   about half, inside the specification's 25 mV but over the architecture's 15 mV target at
-   ss_cold. The release margin is small at ss, 70 C. The README's results and the datasheet give
-   the figures of the final run.
+   The 4/2 mirror has half the area of the 4/4 one, and the threshold sigma rose from 10.0 to
+   11.0 mV (CI run of 616e738) to 14.0 to 15.7 mV at the nine points (sign-off run of 0272555,
+   extracted), inside the specification's 25 mV but over the architecture's 15 mV target at five
+   of them. A 6/3 mirror won back about 1 mV at fs, 0 C but released 16 ns later there (hand
+   runs on the schematic), and the release has only 14 ns to spare at ss, 70 C (0.486 us in the same
+   run), so the 4/2 mirror stays. The hysteresis is now about a fifth of the rising threshold
+   (217 to 259 mV at the nine points of that run).
 
 Bench parameters
    signoff defines vdd before the deck, so ``alterparam`` on a parameter set from {vdd} failed

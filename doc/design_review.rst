@@ -221,7 +221,7 @@ searches' convergence, the others by the detector's rebuild on a native referenc
        holds the let-go at least 100 mV below the trip. The rebuilt qualifier is a replica of the
        reference's kind, so both follow the corners together.
      - Row ``qualifier_margin`` at the three corners of ribar.toml and the six of
-       detector_crossings.toml: 157 mV at fs_cold, the least, in the CI run of 616e738.
+       detector_crossings.toml: 153 mV at fs_cold, the least, in the sign-off run of 0272555.
    * - R20
      - The stress bench's cold start ran at -5 dBm available, which delivers only -7.2 to
        -7.9 dBm before pg rises, while the device-voltage row reads "up to -5 dBm delivered".
@@ -229,8 +229,8 @@ searches' convergence, the others by the detector's rebuild on a native referenc
      - The cold start runs at the available power that the en-low search found for -5 dBm
        delivered, and prints and gates its delivered power.
      - Row ``stress_coldstart_delivered``; ``pg_first_rise_fast_coldstart`` reads that run. In the
-       CI run of 616e738 the cold start delivered -4.96 to -4.98 dBm, the largest device voltage
-       was 1.840 V at ss_cold and pg first rose at 1.28 to 1.39 V.
+       sign-off run of 0272555 the cold start delivered -4.94 to -4.98 dBm, the largest device
+       voltage was 1.839 V at ss_cold and pg first rose at 1.29 to 1.40 V.
    * - R21
      - Nothing bounded the IP's idle drain (689 nA at tt and 1834 nA at ff_hot with the first
        cut, most of it the clamp), and a pending reason cited a 1 uA budget as if it held at
@@ -238,8 +238,8 @@ searches' convergence, the others by the detector's rebuild on a native referenc
      - medium
      - A project row on the whole IP's drain at 1.2 V with pg high and en low, from a transient,
        held at tt and printed at the other corners.
-     - Row ``ip_idle_current`` (bench ``idle``): 689 nA at tt in the CI run of 616e738 (clamp 446,
-       detector 243); the reason of ``crossings_load_switch_low_store`` in the pending list was
+     - Row ``ip_idle_current`` (bench ``idle``): 685 nA at tt in the sign-off run of 0272555
+       (clamp 446, detector 239); the reason of ``crossings_load_switch_low_store`` in the pending list was
        corrected.
    * - R22
      - The -20 dBm figure and the stress search are not gated on convergence: pce20 prints a
@@ -263,14 +263,16 @@ searches' convergence, the others by the detector's rebuild on a native referenc
      - Two 6/0.9 natives over a 6/0.5 thick-oxide diode, three times the measured cell's area, and
        an lvt 2/3 input pair; the budget is stated at the store.
      - Row ``pg_threshold_sigma`` at the three corners of ribar.toml and the six of
-       detector_crossings.toml: 10.2 to 10.9 mV and 10.0 to 11.0 mV in the CI run of 616e738.
+       detector_crossings.toml: 14.6 to 15.7 mV and 14.0 to 15.7 mV in the sign-off run of
+       0272555, inside the row but over the 15 mV target at five of the nine points (design notes,
+       The rise after a fall came early).
    * - R25
      - With a flat threshold near 1.15 V the first rise of a cold start at ff_hot would come within
        20 to 70 mV of the clamp's 1.269 V knee.
      - high
      - The rising threshold is centred near 1.05 V and the level-shift clamp stays.
-     - Row ``clamp_headroom`` at the three corners: 169 mV at ff_hot, the least, in the CI run of
-       616e738.
+     - Row ``clamp_headroom`` at the three corners: 169 mV at ff_hot, the least, in the sign-off
+       run of 0272555.
    * - R26
      - A whole-IP idle limit at every corner cannot be met, since the clamp alone leaks 1.12 uA
        at ff_hot and its knee cannot rise.
@@ -278,8 +280,8 @@ searches' convergence, the others by the detector's rebuild on a native referenc
      - The idle row holds at tt only and prints the other corners.
      - Row ``ip_idle_current`` (``corners = ["tt"]``). The sign-off runs the ``idle`` bench only
        at tt, where its row stands, so the other corners come from ``signoff sim
-       signoff/ribar.toml idle --corner C`` at 616e738: 286 nA at ss_cold and 2338 nA at ff_hot
-       (clamp 1154, detector 1183).
+       signoff/ribar.toml idle --corner C`` at 3793c45: 287 nA at ss_cold and 2199 nA at ff_hot
+       (clamp 1154, detector 1044).
    * - R27
      - At fs, 0 C the native gives about 1 nA, so a loaded reference lags a 1 V/us rise, and no
        ramp row ran at that corner.

@@ -162,8 +162,10 @@ clamp's level shifter drawn as a thin-oxide device (coldstart_model) and the det
 falling-tap switch wired to the rising tap, in its schematic and its layout alike (pg_hysteresis). `signoff/rectifier.toml` checks the drawn rectifier (DRC in KLayout and
 Magic, LVS, its own bench and the planted layout fault), `signoff/detector.toml` checks the drawn
 detector (DRC, LVS and its rising threshold at the three corners), and
-`signoff/detector_crossings.toml` runs the extracted detector's bench with 30 samples at sf and fs
-at 0 C and 70 C, ss at 70 C and ff at 0 C, the detector's other design corners. The last line of each run is its
+`signoff/detector_crossings.toml` runs the extracted detector's bench with 30 samples, and its
+cycles bench, at sf and fs at 0 C and 70 C, ss at 70 C and ff at 0 C, the detector's other design
+corners. The cycles bench ramps the store from 0 V to 1.3 V and then twice down to 0.7 V and back,
+at 1 kV/s and 10 kV/s, so that every rise after a fall is held to the hysteresis and window rows. The last line of each run is its
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list. `.ci/run` installs what it uses, builds the netlists and the layout, runs
 `make test` and then `signoff run` whole on every configuration in signoff/, and prints

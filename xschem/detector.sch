@@ -54,7 +54,7 @@ C {lab_pin.sym} 400 170 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 360 200 0 0 {name=l20 lab=vss}
 C {lab_pin.sym} 400 230 0 1 {name=l21 lab=kick}
 C {lab_pin.sym} 400 200 0 1 {name=l22 lab=vss}
-T {store divider and hysteresis} 740 -160 0 0 0.4 0.4 {}
+T {store divider} 740 -160 0 0 0.4 0.4 {}
 T {Seven 20/1 lvt PMOS diodes, each body on its own source.
 vtap is 4/7 of the store, div5 5/7 and vqual 6/7. The divider
 never switches: pg only chooses which tap the comparator sees

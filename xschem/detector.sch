@@ -215,10 +215,10 @@ T {start-up qualifier} 2200 -160 0 0 0.4 0.4 {}
 T {A replica of the reference's kind: four 0.42/0.9 natives
 pull qb up and a thick-oxide NMOS on qin pulls it down, so
 the let-go level follows the corners as the comparator's trip
-does and stays 0.15 V or more below it. qin is vqual while pg
-is low and the store while pg is high, so the qualifier takes
-pg back only 1/7 below its let-go, well under the falling
-threshold. CQ holds qb high on a fast rise. MQIP and MQIN
+does and stays 0.15 V or more below it. qin is vqual while
+the comparator says bad and the store while it says good, so
+once pg is high the qualifier takes it back only at 6/7 of its
+let-go, under the falling threshold. CQ holds qb high on a fast rise. MQIP and MQIN
 give qgood for MQR.} 2200 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 2200 0 0 0 {name=MQP1 L=0.9 W=0.42 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 2220 -30 0 1 {name=l117 lab=vstore}

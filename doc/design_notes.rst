@@ -593,6 +593,11 @@ The rise after a fall came early
    run), so the 4/2 mirror stays. The hysteresis is now about a fifth of the rising threshold
    (217 to 259 mV at the nine points of that run).
 
+   The model's thresholds are static. On the duty-cycled record beside the transistors at tt the
+   store recovers at about 0.28 V/us, and there the transistor detector rises at 1.16 to 1.18 V
+   against its 1.035 V static threshold, since the tap lags a fast edge (design review R13), so
+   the model rises 11 times in that record and the transistors 6 (``make records`` at 3793c45).
+
 Bench parameters
    signoff defines vdd before the deck, so ``alterparam`` on a parameter set from {vdd} failed
    after ``reset``. The bench now uses ``.csparam``.

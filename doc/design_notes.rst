@@ -547,21 +547,21 @@ The drawn comparator released late at four corners
 
 The rise after a fall came early
    While pg was high, MH shorted the top divider element MD7 together with its MIM CD7. When pg
-   fell, CD7 was empty, so the MIMs held vtap near its pg-high ratio (4/6 of the store) until the
-   elements' sub-threshold currents moved the charge back, and at ss_cold they carry so little
-   that this takes far longer than a cycle of the store. The detector bench saw only the first rise from an empty store. The
-   cycles bench ramps the store from 0 V to 1.3 V, then twice down to 0.7 V and back, at 1 kV/s and
-   at 10 kV/s, and takes the smallest later rise less the fall before it: 83.1 mV at tt, 16.6 mV at
-   ss_cold and 148.7 mV at ff_hot (extracted, ``signoff sim signoff/ribar.toml cycles --corner C``
-   at commit 8bd98d4).
+   fell, CD7 was empty, so the MIMs held vtap near its pg-high ratio (4/6 of the store) until
+   the elements' sub-threshold currents moved the charge back, and at ss_cold they carry so
+   little that this takes far longer than a cycle of the store. The detector bench saw only the
+   first rise from an empty store. The cycles bench ramps the store from 0 V to 1.3 V, then
+   twice down to 0.7 V and back, at 1 kV/s and at 10 kV/s, and takes the smallest later rise
+   less the fall before it: 83.1 mV at tt, 16.6 mV at ss_cold and 148.7 mV at ff_hot (extracted,
+   ``signoff sim signoff/ribar.toml cycles --corner C`` at commit 8bd98d4).
 
    Fix: the divider never switches. The comparator's input vin comes from vtap (4/7) through MTR
    while the comparator says bad and from div5 (5/7) through MTF while it says good, and the
-   qualifier's gate moves from vqual to the store through MQT and MQF on the same signals, so its
-   let-go and its lower level while pg is high stay as they were. pg then falls at about 0.78 of
-   the rising level on every cycle. The figures in the list below come from hand runs of the
-   detector bench on copies of the schematic netlist that were not committed, unless a commit is
-   named.
+   qualifier's gate moves from vqual to the store through MQT and MQF on the same signals, so
+   its let-go and its lower level while pg is high stay as they were. pg then falls at about
+   0.78 of the rising level on every cycle. The figures in the list below come from hand runs of
+   the detector bench on copies of the schematic netlist that were not committed, unless a
+   commit is named.
 
    * With the fall near 0.8 V, the 4/4 load mirror needed 0.65 V of gate drive at sf, 0 C, and
      comp stayed low until the store reached 0.63 V. A 4/2 mirror works there (falling threshold
@@ -572,26 +572,26 @@ The rise after a fall came early
    * lvt qualifier switches leaked about a nanoampere from the store into vqual and lowered the
      rising threshold by 12 mV at tt and 28 mV at ff_hot, so MQT and MQF are standard-threshold.
    * With the switches' gates on pg and pgb, their channels coupled the ramp into pg, and
-     pg_low_on_ramp reached 0.142 V at fs, 0 C against 0.15 V (a drawn and extracted version that
-     was not committed). sch and bad drive them now, which brings it back to 0.071 V there (on the
-     tree of commit cca0ad4, extracted), and the pgb inverter is gone.
-   * vin's gate (about 50 fF) and wiring (11 fF on the extracted cell) load the chosen tap, so on
-     a fast fall div5 follows the store at 0.657 rather than 5/7 (a 0.4 V step in 100 ns at ss,
-     70 C, on that uncommitted extracted version), and pg released 0.515 us after the crossing at
-     ss, 70 C. A 20 x 20 um CB, which doubles the tail boost, brought that to 0.486 us (``signoff
-     sim signoff/detector_crossings.toml detector --corner ss_hot --samples 0`` on the tree of
-     commit cca0ad4, extracted). A fixed 8 x 8 um MIM from div5 to the store balanced the fall (0.154 us at ss, 70 C on the schematic) but
-     over-balanced div5 while pg was low, and at sf, 0 C, where the divider runs on its MIMs even
-     on the slow ramp, the falling threshold dropped to 0.62 V and the comparator starved. It was
-     not kept.
+     pg_low_on_ramp reached 0.142 V at fs, 0 C against 0.15 V (a drawn and extracted version
+     that was not committed). sch and bad drive them now, which brings it back to 0.071 V there
+     (on the tree of commit cca0ad4, extracted), and the pgb inverter is gone.
+   * vin's gate (about 50 fF) and wiring (11 fF on the extracted cell) load the chosen tap, so
+     on a fast fall div5 follows the store at 0.657 rather than 5/7 (a 0.4 V step in 100 ns at
+     ss, 70 C, on that uncommitted extracted version), and pg released 0.515 us after the
+     crossing at ss, 70 C. A 20 x 20 um CB, which doubles the tail boost, brought that to 0.486
+     us (``signoff sim signoff/detector_crossings.toml detector --corner ss_hot --samples 0`` on
+     the tree of commit cca0ad4, extracted). A fixed 8 x 8 um MIM from div5 to the store
+     balanced the fall (0.154 us at ss, 70 C on the schematic) but over-balanced div5 while pg
+     was low, and at sf, 0 C, where the divider runs on its MIMs even on the slow ramp, the
+     falling threshold dropped to 0.62 V and the comparator starved. It was not kept.
 
    The 4/2 mirror has half the area of the 4/4 one, and the threshold sigma rose from 10.0 to
    11.0 mV (CI run of 616e738) to 14.0 to 15.7 mV at the nine points (sign-off run of 0272555,
    extracted), inside the specification's 25 mV but over the architecture's 15 mV target at five
    of them. A 6/3 mirror won back about 1 mV at fs, 0 C but released 16 ns later there (hand
-   runs on the schematic), and the release has only 14 ns to spare at ss, 70 C (0.486 us in the same
-   run), so the 4/2 mirror stays. The hysteresis is now about a fifth of the rising threshold
-   (217 to 259 mV at the nine points of that run).
+   runs on the schematic), and the release has only 14 ns to spare at ss, 70 C (0.486 us in the
+   same run), so the 4/2 mirror stays. The hysteresis is now about a fifth of the rising
+   threshold (217 to 259 mV at the nine points of that run).
 
    The model's thresholds are static. On the duty-cycled record beside the transistors at tt the
    store recovers at about 0.28 V/us, and there the transistor detector rises at 1.16 to 1.18 V

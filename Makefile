@@ -67,8 +67,8 @@ cputime: netlists layout
 clean:
 	rm -rf build
 
-# operating points against delivered power at each corner, outside CI (4951 s of wall time at
-# 616e738, beside other runs)
+# operating points against delivered power at each corner, outside CI (5266 s of wall time at
+# 3793c45, beside make records and part of a sign-off run)
 # The corners run side by side, one ngspice each, so three cores are busy.
 .PHONY: sweeps
 SWEEP_CORNERS := tt ss_cold ff_hot

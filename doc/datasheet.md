@@ -44,80 +44,83 @@ The characteristics are simulated at these corners.
 
 ## Electrical characteristics
 
-Figures of `signoff run signoff/ribar.toml` at commit 616e738, the whole sign-off. Min and max are taken over the corners that the row lists and, for a sampled row, over all its mismatch samples, whose mean at tt is given as typical. A row is met when every figure holds its limit, and a stretch row gates nothing. "extracted rectifier and detector, other blocks schematic" means the extracted layouts of the rectifier and the detector (parasitic capacitance) with the clamp and load switch as schematic netlists with estimated wire loads. A row that the run gave no figure is marked not measured.
+Figures of `signoff run signoff/ribar.toml` at commit 0272555, the whole sign-off. Min and max are taken over the corners that the row lists and, for a sampled row, over all its mismatch samples, whose mean at tt is given as typical. A row is met when every figure holds its limit, and a stretch row gates nothing. "extracted rectifier and detector, other blocks schematic" means the extracted layouts of the rectifier and the detector (parasitic capacitance) with the clamp and load switch as schematic netlists with estimated wire loads. A row that the run gave no figure is marked not measured.
 
 | Row | Description | Limit | Unit | Min | Typ (tt) | Max | Corners | Met | Source |
 |---|---|---|---|---|---|---|---|---|---|
-| pce_m10dbm_20k | PCE at -10 dBm delivered, 20 kOhm load on the store | at least 20 | % | 58.89 | 66.56 | 72.6 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
-| vout_m12dbm_100k | store voltage at -12 dBm delivered, 100 kOhm load | at least 0.9 | V | 1.405 | 1.541 | 1.639 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
-| stress_max | largest voltage across any two terminals of any device, up to -5 dBm delivered | at most 1.95 | V | 1.62 | 1.746 | 1.84 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
-| coldstart_tt | power-good rises from an empty 100 pF store at -12 dBm (transistors) | at most 30 | us | 3.79 | 3.79 | 3.79 | tt | yes | extracted rectifier and detector, other blocks schematic |
-| coldstart_corners | power-good rises from an empty 100 pF store at -12 dBm, every corner (transistors) | at most 30 | us | 2.79 | 3.79 | 4.71 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
-| pg_threshold_rise | store voltage at which power-good rises, untrimmed: every mismatch sample at every corner | 0.85 to 1.55 | V | 0.9777 | 1.035 | 1.107 | tt, ss_cold, ff_hot (30 samples each) | yes | extracted detector |
-| pg_hysteresis | rising less falling threshold | at least 100 | mV | 148.8 | 165.3 | 209.8 | tt, ss_cold, ff_hot | yes | extracted detector |
-| pg_threshold_sigma | rising threshold sigma under mismatch, at every corner | sigma at most 0.025 | V | 0.01023 | 0.01023 | 0.01088 | tt, ss_cold, ff_hot | yes | extracted detector |
-| pg_low_on_ramp | highest power-good voltage while the store ramps from 0 V to 0.8 V | at most 0.15 | V | 0.05875 | 0.08344 | 0.0835 | tt, ss_cold, ff_hot | yes | extracted detector |
-| detector_current | detector supply current with the store at 1.2 V | at most 300 | nA | 242.9 | 242.9 | 242.9 | tt | yes | extracted detector |
+| pce_m10dbm_20k | PCE at -10 dBm delivered, 20 kOhm load on the store | at least 20 | % | 58.89 | 66.57 | 72.84 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
+| vout_m12dbm_100k | store voltage at -12 dBm delivered, 100 kOhm load | at least 0.9 | V | 1.406 | 1.541 | 1.639 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
+| stress_max | largest voltage across any two terminals of any device, up to -5 dBm delivered | at most 1.95 | V | 1.62 | 1.745 | 1.839 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
+| coldstart_tt | power-good rises from an empty 100 pF store at -12 dBm (transistors) | at most 30 | us | 3.789 | 3.789 | 3.789 | tt | yes | extracted rectifier and detector, other blocks schematic |
+| coldstart_corners | power-good rises from an empty 100 pF store at -12 dBm, every corner (transistors) | at most 30 | us | 2.797 | 3.789 | 4.717 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
+| pg_threshold_rise | store voltage at which power-good rises, untrimmed: every mismatch sample at every corner | 0.85 to 1.55 | V | 0.9668 | 1.031 | 1.114 | tt, ss_cold, ff_hot (30 samples each) | yes | extracted detector |
+| pg_hysteresis | rising less falling threshold | at least 100 | mV | 217.4 | 234.9 | 259.3 | tt, ss_cold, ff_hot | yes | extracted detector |
+| pg_threshold_sigma | rising threshold sigma under mismatch, at every corner | sigma at most 0.025 | V | 0.01456 | 0.01456 | 0.01572 | tt, ss_cold, ff_hot | yes | extracted detector |
+| pg_low_on_ramp | highest power-good voltage while the store ramps from 0 V to 0.8 V | at most 0.15 | V | 0.04073 | 0.05279 | 0.06269 | tt, ss_cold, ff_hot | yes | extracted detector |
+| detector_current | detector supply current with the store at 1.2 V | at most 300 | nA | 238.6 | 238.6 | 238.6 | tt | yes | extracted detector |
 | switch_drop | store to load rail at 200 uA, store at 1.2 V | at most 50 | mV | 13.38 | 16.48 | 21.02 | tt, ss_cold, ff_hot | yes | schematic |
-| coldstart_model | power-good rises from an empty 100 pF store at -12 dBm (model) | at most 30 | us | 2.703 | 3.474 | 4.417 | tt, ss_cold, ff_hot | yes | model |
-| model_agreement | model against transistors: time to charge 10 pF from 0.6 V to 0.9 V at -12 dBm | at most 15 | % | 0.1664 | 2.099 | 6.723 | tt, ss_cold, ff_hot | yes | model |
+| coldstart_model | power-good rises from an empty 100 pF store at -12 dBm (model) | at most 30 | us | 2.71 | 3.499 | 4.461 | tt, ss_cold, ff_hot | yes | model |
+| model_agreement | model against transistors: time to charge 10 pF from 0.6 V to 0.9 V at -12 dBm | at most 15 | % | 0.7603 | 1.367 | 3.97 | tt, ss_cold, ff_hot | yes | model |
 | pce_gain_vs_plain | PCE gain over a plain cross-coupled cell of the same devices, -5 dBm, 10 kOhm | at least 3 (stretch) | points | -0.6052 | -0.6052 | -0.6052 | tt | no | extracted rectifier and detector, other blocks schematic |
-| pce_m20dbm_100k | PCE at -20 dBm delivered, 100 kOhm load on the store | at least 10 (stretch) | % | 43.95 | 52.54 | 60.01 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
-| pce_search_residual | net store current in the measuring window, as a share of the load current | at most 1 | % | 0.051 | 0.3892 | 0.3892 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
-| pce_search_drift | largest move of a cycle-averaged rectifier level across the measuring window | at most 1 | mV | 0.1266 | 0.2608 | 0.2608 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
+| pce_m20dbm_100k | PCE at -20 dBm delivered, 100 kOhm load on the store | at least 10 (stretch) | % | 43.91 | 52.54 | 60.01 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
+| pce_search_residual | net store current in the measuring window, as a share of the load current | at most 1 | % | 0.05071 | 0.3891 | 0.3891 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
+| pce_search_drift | largest move of a cycle-averaged rectifier level across the measuring window | at most 1 | mV | 0.1639 | 0.2607 | 0.3032 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
 | pce_delivered | delivered power of the PCE run | -10.1 to -9.9 | dBm | -10.02 | -10.01 | -10.01 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
-| vout_search_residual | net store current in the measuring window, as a share of the load current | at most 1 | % | 0.3983 | 0.4229 | 0.5827 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
-| vout_search_drift | largest move of a cycle-averaged rectifier level across the measuring window | at most 1 | mV | 0.09478 | 0.1496 | 0.1496 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
+| vout_search_residual | net store current in the measuring window, as a share of the load current | at most 1 | % | 0.4175 | 0.4175 | 0.5989 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
+| vout_search_drift | largest move of a cycle-averaged rectifier level across the measuring window | at most 1 | mV | 0.09027 | 0.1506 | 0.1506 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
 | vout_delivered | delivered power of the output-voltage run | -12.1 to -11.9 | dBm | -12.09 | -11.98 | -11.9 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
-| pce20_search_residual | net store current in the measuring window of the -20 dBm run, as a share of the load current | at most 1 (stretch) | % | 0.5588 | 0.6959 | 0.7535 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
-| pce20_search_drift | largest move of a cycle-averaged rectifier level across the -20 dBm measuring window | at most 1 (stretch) | mV | 0.04994 | 0.5867 | 0.7893 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
+| pce20_search_residual | net store current in the measuring window of the -20 dBm run, as a share of the load current | at most 1 (stretch) | % | 0.6002 | 0.6967 | 0.7855 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
+| pce20_search_drift | largest move of a cycle-averaged rectifier level across the -20 dBm measuring window | at most 1 (stretch) | mV | 0.05716 | 0.5876 | 0.7933 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
 | pce20_delivered | delivered power of the -20 dBm PCE run | -20.1 to -19.9 (stretch) | dBm | -20.02 | -20 | -20 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
 | stress_delivered | delivered power of the en-low stress run | -5.1 to -4.9 | dBm | -5.084 | -4.94 | -4.94 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
 | stress_delivered_en_high | delivered power of the en-high stress run | -5.1 to -4.9 | dBm | -5.082 | -4.941 | -4.941 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
-| stress_search_residual | larger net store current of the two steady stress runs, as a share of the load current | at most 1 | % | 0.06285 | 0.06285 | 0.5541 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
-| stress_search_drift | larger move of a cycle-averaged rectifier or clamp level across the window of the two steady stress runs | at most 1 | mV | 0.1771 | 0.1771 | 0.7185 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
-| stress_coldstart_delivered | delivered power of the stress cold start, averaged from the start to the first pg rise | at least -5 | dBm | -4.982 | -4.964 | -4.964 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
-| pg_first_rise_coldstart | store voltage at the first pg rise of the -12 dBm cold start, inside the rising window | 0.85 to 1.55 | V | 1.1 | 1.18 | 1.204 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
-| pg_first_rise_fast_coldstart | store voltage at the first pg rise of the stress cold start (at least -5 dBm delivered), inside the rising window | 0.85 to 1.55 | V | 1.279 | 1.279 | 1.394 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
-| pg_first_rise_fast_ramp | store voltage at the first pg rise on a 1 V/us ramp from 0 V, inside the rising window | 0.85 to 1.55 | V | 1.2 | 1.281 | 1.316 | tt, ss_cold, ff_hot | yes | extracted detector |
-| qualifier_margin | comparator's own trip less the store level where the start-up qualifier lets go, quasi-static | at least 100 | mV | 257.8 | 321.6 | 321.6 | tt, ss_cold, ff_hot | yes | extracted detector |
-| pg_threshold_fall | store voltage at which power-good falls, every mismatch sample at every corner | 0.65 to 1.15 | V | 0.8328 | 0.8689 | 0.8935 | tt, ss_cold, ff_hot (30 samples each) | yes | extracted detector |
-| pg_release | pg falls within 0.5 us of the store crossing the falling threshold at 0.2 V/us | at most 0.5 | us | 0.2492 | 0.3984 | 0.3984 | tt, ss_cold, ff_hot | yes | extracted detector |
-| clamp_headroom | clamp knee (2 uA) above the store level at the first pg rise of the -12 dBm cold start | at least 100 | mV | 168.8 | 254.1 | 349.3 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
-| rail_min_coldstart | lowest load-rail voltage during the -12 dBm cold start | at least -0.2 | V | -0.08753 | -0.08298 | -0.05915 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
-| ip_idle_current | clamp, detector and load switch drain at a 1.2 V store, pg high, en low; the other corners are printed and not held, because the clamp's knee at ff_hot cannot rise without spending the ss_cold stress margin | at most 1000 | nA | 689.4 | 689.4 | 689.4 | tt | yes | extracted detector, clamp and load switch schematic |
+| stress_search_residual | larger net store current of the two steady stress runs, as a share of the load current | at most 1 | % | 0.0644 | 0.0644 | 0.5536 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
+| stress_search_drift | larger move of a cycle-averaged rectifier or clamp level across the window of the two steady stress runs | at most 1 | mV | 0.1772 | 0.1772 | 0.7268 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
+| stress_coldstart_delivered | delivered power of the stress cold start, averaged from the start to the first pg rise | at least -5 | dBm | -4.981 | -4.939 | -4.939 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
+| pg_first_rise_coldstart | store voltage at the first pg rise of the -12 dBm cold start, inside the rising window | 0.85 to 1.55 | V | 1.1 | 1.177 | 1.204 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
+| pg_first_rise_fast_coldstart | store voltage at the first pg rise of the stress cold start (at least -5 dBm delivered), inside the rising window | 0.85 to 1.55 | V | 1.29 | 1.357 | 1.403 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
+| pg_first_rise_fast_ramp | store voltage at the first pg rise on a 1 V/us ramp from 0 V, inside the rising window | 0.85 to 1.55 | V | 1.192 | 1.283 | 1.339 | tt, ss_cold, ff_hot | yes | extracted detector |
+| qualifier_margin | comparator's own trip less the store level where the start-up qualifier lets go, quasi-static | at least 100 | mV | 225.3 | 297.7 | 311.8 | tt, ss_cold, ff_hot | yes | extracted detector |
+| pg_threshold_fall | store voltage at which power-good falls, every mismatch sample at every corner | 0.65 to 1.15 | V | 0.7582 | 0.7967 | 0.8482 | tt, ss_cold, ff_hot (30 samples each) | yes | extracted detector |
+| pg_hysteresis_repeated | smallest later rise less the fall before it, store cycled 0 to 1.3 V, then twice to 0.7 V and back, at 1 kV/s and 10 kV/s | at least 100 | mV | 216.8 | 228.9 | 235.8 | tt, ss_cold, ff_hot | yes | extracted detector |
+| pg_rise_repeated_low | lowest store voltage at a pg rise after a fall, on the same cycles | 0.85 to 1.55 | V | 1.008 | 1.032 | 1.032 | tt, ss_cold, ff_hot | yes | extracted detector |
+| pg_rise_repeated_high | highest store voltage at a pg rise after a fall, on the same cycles | 0.85 to 1.55 | V | 1.014 | 1.037 | 1.091 | tt, ss_cold, ff_hot | yes | extracted detector |
+| pg_release | pg falls within 0.5 us of the store crossing the falling threshold at 0.2 V/us | at most 0.5 | us | 0.2323 | 0.4374 | 0.4374 | tt, ss_cold, ff_hot | yes | extracted detector |
+| clamp_headroom | clamp knee (2 uA) above the store level at the first pg rise of the -12 dBm cold start | at least 100 | mV | 169.1 | 257 | 350.2 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
+| rail_min_coldstart | lowest load-rail voltage during the -12 dBm cold start | at least -0.2 | V | -0.09706 | -0.0927 | -0.07069 | tt, ss_cold, ff_hot | yes | extracted rectifier and detector, other blocks schematic |
+| ip_idle_current | clamp, detector and load switch drain at a 1.2 V store, pg high, en low; the other corners are printed and not held, because the clamp's knee at ff_hot cannot rise without spending the ss_cold stress margin | at most 1000 | nA | 685.1 | 685.1 | 685.1 | tt | yes | extracted detector, clamp and load switch schematic |
 
 ## Typical characteristics
 
 ![PCE against delivered power](datasheet_pce.png)
 
-PCE into 20 kOhm on the store against delivered power. From `make sweeps` at commit 616e738, simulated on the extracted rectifier and detector with the clamp and load switch as schematics. Each point is the steady-state operating point that the pce bench's search finds, with the net store current within 1% of the load current, the rectifier's cycle-averaged levels settled within 1 mV and the delivered power within 0.1 dB of the target. The search steers by the window's current or, where the store sits on the clamp, by the whole run, and a point is unconverged only when neither converged. 3 of the 18 searches did not converge. Such a point is drawn with a black cross and gives the figures of its search's last run.
+PCE into 20 kOhm on the store against delivered power. From `make sweeps` at commit 3793c45, simulated on the extracted rectifier and detector with the clamp and load switch as schematics. Each point is the steady-state operating point that the pce bench's search finds, with the net store current within 1% of the load current, the rectifier's cycle-averaged levels settled within 1 mV and the delivered power within 0.1 dB of the target. The search steers by the window's current or, where the store sits on the clamp, by the whole run, and a point is unconverged only when neither converged. 3 of the 18 searches did not converge. Such a point is drawn with a black cross and gives the figures of its search's last run.
 
 | Delivered power, target (dBm) | tt (%) | ss_cold (%) | ff_hot (%) |
 |---|---|---|---|
-| -20 | 17.3 (not converged at -19.90 dBm: residual 2.5%, drift 5.3 mV) | 11.1 (not converged at -20.14 dBm: residual 2.2%, drift 3.8 mV) | 24.2 (not converged at -20.16 dBm: residual 5.4%, drift 3.7 mV) |
+| -20 | 17.3 (not converged at -19.90 dBm: residual 2.5%, drift 5.3 mV) | 10.4 (not converged at -20.04 dBm: residual 2.9%, drift 4.2 mV) | 24.2 (not converged at -20.16 dBm: residual 5.4%, drift 3.7 mV) |
 | -15 | 34.8 | 28.9 | 43.1 |
 | -12 | 52.4 | 45.6 | 62.1 |
-| -10 | 66.6 | 58.9 | 72.6 |
+| -10 | 66.6 | 58.9 | 72.8 |
 | -7 | 60.5 | 66.6 | 51.7 |
 | -5 | 40.5 | 45.9 | 35.6 |
 
 ![Store voltage against delivered power](datasheet_vstore.png)
 
-Store voltage into 100 kOhm on the store against delivered power, from the same run (`make sweeps` at commit 616e738, extracted rectifier and detector with the clamp and load switch as schematics) and the same search. 2 of the 18 searches did not converge. Such a point is drawn with a black cross and gives the figures of its search's last run.
+Store voltage into 100 kOhm on the store against delivered power, from the same run (`make sweeps` at commit 3793c45, extracted rectifier and detector with the clamp and load switch as schematics) and the same search. 2 of the 18 searches did not converge. Such a point is drawn with a black cross and gives the figures of its search's last run.
 
 | Delivered power, target (dBm) | tt (V) | ss_cold (V) | ff_hot (V) |
 |---|---|---|---|
-| -20 | 0.723 | 0.661 | 0.774 |
+| -20 | 0.723 | 0.66 | 0.774 |
 | -15 | 1.46 | 1.53 | 1.31 |
-| -12 | 1.54 | 1.64 | 1.4 |
+| -12 | 1.54 | 1.64 | 1.41 |
 | -10 | 1.57 | 1.67 | 1.44 |
-| -7 | 1.61 (not converged at -7.00 dBm: residual 1.3%, drift 0.33 mV) | 1.71 (not converged at -7.00 dBm: residual 2.5%, drift 0.48 mV) | 1.49 |
+| -7 | 1.61 (not converged at -7.00 dBm: residual 1.4%, drift 0.33 mV) | 1.71 (not converged at -7.00 dBm: residual 2.5%, drift 0.48 mV) | 1.49 |
 | -5 | 1.64 | 1.73 | 1.51 |
 
 ![Cold-start time against available power](datasheet_coldstart.png)
 
-Time for power-good to rise from an empty 100 pF store against available power, from the Verilog-A model, `make records` at commit 3eadceb. Hollow markers above the dotted line mark the 2 runs in which pg did not rise.
+Time for power-good to rise from an empty 100 pF store against available power, from the Verilog-A model, `make records` at commit 3793c45. Hollow markers above the dotted line mark the 2 runs in which pg did not rise.
 
 ## Layout
 
@@ -127,4 +130,4 @@ The rectifier as drawn in Magic, both stages mirrored about the differential axi
 
 ![Detector layout](detector_layout.png)
 
-The detector as drawn in Magic: the comparator pair and load mirror in common-centroid rows between dummies with the Schmitt trigger's inputs between their halves, the native reference and its diode in a p-tap guard ring under the pair, and the divider in one row of separate n-wells with a MIM across each element, the MIMs over an n-well tied to the store. These are the layouts that are extracted for the benches above. The pictures are rendered from the GDS of `make layout` by `doc/layout_png.py`, at commits 0f06fd9 (rectifier) and 4e63e8d (detector).
+The detector as drawn in Magic: the comparator pair and load mirror in common-centroid rows between dummies with the Schmitt trigger's inputs between their halves, the native reference and its diode in a p-tap guard ring under the pair, and the divider in one row of separate n-wells with a MIM across each element, the MIMs over an n-well tied to the store. These are the layouts that are extracted for the benches above. The pictures are rendered from the GDS of `make layout` by `doc/layout_png.py`, at commits 0f06fd9 (rectifier) and bdc5676 (detector).

@@ -21,8 +21,8 @@ cload pg 0 10f
 set num_threads=1
 save v(vstore) v(pg)
 
-* edges where pg crosses half the store, each searched after the one before, since the two
-* start level at 0 V
+* edges where pg crosses half the store, each searched after the one before, since pg and
+* half the store start level at 0 V
 let worst_hyst = 1
 let lowest_rise = 10
 let highest_rise = 0

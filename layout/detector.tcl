@@ -242,7 +242,7 @@ foreach index {1 2 3 4 5 6} {
 # The pair is MP1 MP2 MP2 MP1 (W = 1 fingers) between dummies, right above the reference, with
 # the Schmitt trigger's input devices between the two halves of MP2, so that comp stays a few
 # micrometres long. This row is upside down: its strips end in the channel above, its gates
-# face the vref and vtap tracks below. The tail boost's MT2 and MBD follow MT at the right end.
+# face the vref and vin tracks below. The tail boost's MT2 and MBD follow MT at the right end.
 set yn 14.5
 row 26.63 $yn 1 [list \
     [list MQIN $nlvt 0.42 0.5 viagl 100] [list MO2N $nlvt 1.5 0.5] \
@@ -355,8 +355,8 @@ track sch [expr {$yp + 2.8}] {MTR.g MI1P.g MQT.g}
 
 # Tap and qualifier switches
 # vtap and div5 come up from the divider to MTR and MTF under the left end of the PMOS row, and
-# vin goes back down beside them and along the old vtap route to the pair. qin leaves between
-# MQF and MQT and goes down to MQN.
+# vin goes back down beside them and along the tracks under the NMOS row to the pair. qin leaves
+# between MQF and MQT and goes down to MQN.
 bridge vin MTF.r MTR.l
 set vin_x 20.5
 track vin 22.7 {MTF.r MTR.l} [list $vin_x]

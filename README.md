@@ -185,13 +185,18 @@ prints it:
 | 616e738 | 8 | 1412 s | 6497 s (108.3 CPU-minutes) |
 | 3eadceb | 8 | 1200 s | 5923 s (98.7 CPU-minutes) |
 | 1027219 | 8 | 1004 s | 6048 s (100.8 CPU-minutes) |
+| 57b7721 | 8 | 1063 s | 6432 s (107.2 CPU-minutes) |
 
 The first three runs ended with the same verdicts and gave the same figures in every row. The
-last four carry the rebuilt detector, with its six-corner configuration, and the stress and idle
-benches of the same work. c0c7def is the detector before its tail boost. The results above are
-from 616e738, and 3eadceb and 1027219, which change only documents, records and the datasheet
-after it, gave the same figure in every row. 1027219 had the machine to itself. Beside the
-other three runs other simulations of ours shared the eight cores (hand simulations
+next four carry the rebuilt detector, with its six-corner configuration, and the stress and idle
+benches of the same work. c0c7def is the detector before its tail boost. 57b7721 carries the
+detector's tap select and the cycles bench. The results above come from the sign-off run of
+0272555 (`signoff run` on every configuration of a clean clone, not timed), and the CI run of
+57b7721, which after it changes only documents, the pending list, records, the datasheet, the
+layout picture, comments and the crossings and datasheet scripts, gave the same figure in every
+row of every configuration. 1027219 had the machine to itself, and 57b7721 too but for a layout
+build of a few seconds. Beside the other three runs of the rebuilt detector other simulations of ours
+shared the eight cores (hand simulations
 of the detector, a layout check, `make crossings`, `make records` and `make sweeps`), so their
 wall times are long for the CPU time. Commit a29f044 changes only documents, the pending list,
 records, the datasheet and a comment after b9d764d, so its run repeats the same work, and the

@@ -57,11 +57,11 @@ C {lab_pin.sym} 400 200 0 1 {name=l22 lab=vss}
 T {store divider} 740 -160 0 0 0.4 0.4 {}
 T {Seven 20/1 lvt PMOS diodes, each body on its own source.
 vtap is 4/7 of the store, div5 5/7 and vqual 6/7. The divider
-never switches: pg only chooses which tap the comparator sees
-(tap select, right). 20 um keeps the divider at DIVTT at tt
-and DIVFS at fs, 70 C. About 1 pF across each element, so a
-store edge divides in the static ratio. Top plate on the
-upper node.} 740 760 0 0 0.2 0.2 {}
+never switches: the tap select (right) only chooses which tap
+the comparator sees. 20 um keeps the divider at 4.2 nA at tt
+and 0.55 uA at fs, 70 C with a 1.2 V store. About 1 pF across
+each element, so a store edge divides in the static ratio. Top
+plate on the upper node.} 740 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 0 0 0 {name=MD7 L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 -30 0 1 {name=l23 lab=vstore}
 C {lab_pin.sym} 740 0 0 0 {name=l24 lab=vqual}
@@ -218,8 +218,8 @@ the let-go level follows the corners as the comparator's trip
 does and stays 0.15 V or more below it. qin is vqual while
 the comparator says bad and the store while it says good, so
 once pg is high the qualifier takes it back only at 6/7 of its
-let-go, under the falling threshold. CQ holds qb high on a fast rise. MQIP and MQIN
-give qgood for MQR.} 2200 760 0 0 0.2 0.2 {}
+let-go, under the falling threshold. CQ holds qb high on a
+fast rise. MQIP and MQIN give qgood for MQR.} 2200 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 2200 0 0 0 {name=MQP1 L=0.9 W=0.42 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 2220 -30 0 1 {name=l117 lab=vstore}
 C {lab_pin.sym} 2180 0 0 0 {name=l118 lab=qb}
